@@ -1,0 +1,60 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+BUILD := build
+CONFIG := signoff/nasic.toml
+
+CELLS := nasic_int1 nasic_int2 nasic_comp nasic_exc nasic_tmcap nasic_clkgen
+CELL_NETLISTS := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all cells seq run test signoff cpu modulator-long seq-check clean
+
+all: cells seq
+
+# LEAF CELLS
+cells: $(CELL_NETLISTS)
+
+# Subcell schematics and symbols sit beside their parent, so the folder goes on
+# xschem's library path.
+$(BUILD)/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*_amp.sch) cells/nasic_bias.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(abspath cells)' \
+	  -o $(abspath $(dir $@)) --netlist_filename $(notdir $@) $(abspath $<)
+	@test -s $@
+
+include mk/seq.mk
+include mk/tcltest.mk
+
+# MAIN JOB
+# The modulator at tt and 21 fF, through the sign-off command's single-bench run.
+run: all
+	signoff sim $(CONFIG) modulator --corner tt --at delta_ff=21
+
+# WHAT CI RUNS
+test: all tcltest signoff
+
+signoff: all
+	signoff run $(CONFIG)
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+
+# CPU BENCHMARK
+# Not a timed test. It records CPU seconds and time points of a 10-conversion
+# and a 266-conversion modulator run at tt in $(BUILD)/cpu/results.txt.
+cpu: all
+	tclsh tools/cpu_run.tcl 10 266
+
+# LONG MODULATOR RUN
+# The whole 266-conversion modulator at tt with the solver settings that carry
+# the standard cells through their edges. Far too slow for CI, see the notes.
+modulator-long: all
+	tclsh tools/cpu_run.tcl 266
+
+# SEQUENCER AND CLOCK-GAP CHECK
+# Phase order and gaps of the synthesised sequencer at transistor level. It
+# needs chgtol=1e-17 and takes several CPU-minutes, so CI leaves it out.
+seq-check: all
+	signoff sim $(CONFIG) seq_check --corner tt
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,84 @@
+source [file join [file dirname [file normalize [info script]]] .. tools bitstream.tcl]
+
+proc fail {message} {
+    puts stderr "post_modulator: $message"
+    exit 1
+}
+
+# Each name must stand on its own line as "name = number", as meas and print
+# write it. A repeat of the same value is allowed, a different one is not.
+proc log_values {path names} {
+    if {[catch {
+        set channel [open $path r]
+        try {
+            set text [read $channel]
+        } finally {
+            close $channel
+        }
+    } message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "POSIX"} {
+            set message [lindex $code 2]
+        }
+        error "cannot read $path: $message"
+    }
+
+    set found [dict create]
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        if {![regexp {^\s*(?:(?:const|[a-z]+[0-9]+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*)(.*)$} $line -> name token rest]} {
+            continue
+        }
+        set name [string tolower $name]
+        if {$name ni $names} {
+            continue
+        }
+        if {![bitstream::is_number $token] || ![regexp {^(\s+\w+\s*=.*)?\s*$} $rest]} {
+            error "$path:$line_number: $name line is garbled: \"[string trim $line]\""
+        }
+        dict lappend found $name [bitstream::as_double $token]
+    }
+
+    set result [dict create]
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "$path: no \"$name = number\" line"
+        }
+        set distinct [lsort -real -unique [dict get $found $name]]
+        if {[llength $distinct] > 1} {
+            error "$path: $name has different values ([join $distinct {, }])"
+        }
+        dict set result $name [lindex $distinct 0]
+    }
+    return $result
+}
+
+# INPUTS
+
+if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
+    fail "SIGNOFF_DIR is not set"
+}
+set run_dir $env(SIGNOFF_DIR)
+
+if {[catch {
+    set bits [bitstream::read_bits [file join $run_dir bits.txt]]
+    set found [log_values [file join $run_dir run.log] {cs_ff delta_ff_set}]
+} message]} {
+    fail $message
+}
+set cs_ff [dict get $found cs_ff]
+set delta_ff_set [dict get $found delta_ff_set]
+if {$cs_ff <= 0.0} {
+    fail "cs_ff = $cs_ff fF must be positive"
+}
+
+# FIGURES
+
+set mean_y [bitstream::sinc2_mean $bits [llength $bits]]
+set mean_ff [expr {$mean_y * $cs_ff}]
+set mean_error_ff [expr {abs($mean_ff - $delta_ff_set)}]
+
+puts [format "mean_y = %.10g" $mean_y]
+puts [format "mean_ff = %.10g" $mean_ff]
+puts [format "mean_error_ff = %.10g" $mean_error_ff]

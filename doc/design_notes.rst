@@ -1,0 +1,140 @@
+NASIC design notes
+==================
+
+These notes keep each design failure met so far with its cause and fix, and
+each attempt at a missed limit with its figure and the run that gave it. All
+figures are from schematic netlists. "Scratch run" means a deck run directly
+with ngspice outside the project, not kept.
+
+First integrator amplifier and CDS
+----------------------------------
+
+The plan needs the first-stage pole per conversion ε1 ≤ 0.05 with the 12 pF
+pair handed between the paths. We measured it first, before the rest of the
+modulator was assembled, with a two-path bench: both paths, the pair on COM,
+Cs, the common-mode loop and INT2 as load, controls from sources with 50 ns
+edges.
+
+.. list-table:: ε1 attempts, tt
+   :header-rows: 1
+
+   * - Attempt
+     - Amplifier (NMOS, PMOS, W/L in µm)
+     - CDS switches
+     - ε1
+     - Run
+   * - 1
+     - 1.1/2, 1.1/0.5
+     - single NMOS
+     - 0.0475
+     - scratch two-path bench, 12 conversions
+   * - 2
+     - 1.1/2, 1.1/0.5
+     - NMOS 0.15/0.13 with PMOS 0.5/0.13
+     - 0.041
+     - same scratch bench
+   * - 3 (kept)
+     - 0.6/4, 0.6/0.5, four fingers each
+     - as attempt 2
+     - 0.037
+     - same scratch bench
+   * - 3 (kept)
+     - as above
+     - as above
+     - 0.018
+     - ``signoff sim signoff/nasic.toml int1_twopath --corner tt``
+
+The limit is met, so the fallback (a second CDS inverter in cascade) is not
+used. The committed bench and the scratch bench differ in how the figure is
+taken. The committed one starts both paths from reset, so the state
+difference relaxes toward an offset of about −25 mV, and ε1 is taken from the
+ratio of successive changes over conversions 5 to 11. The scratch bench took
+the decay of the state itself. The summing-node difference at each hand-over
+settles to about +0.01 mV after the second conversion (−1.2 mV in the first).
+
+The loop gain of the integrating state is low. With β = 0.038 the amplifier
+gives a low-frequency loop gain of about 1.4 at tt, so a Cs step moves the
+output by about 65 % of Cs/Cint1·Vr within the phase (settling bench, step
+fraction). The state-level CDS keeps that error zero-mean, as the plan
+intends, but INT1's effective gain is near 0.65.
+
+Replica bias loop
+-----------------
+
+* Failure: the first error amplifier was a five-transistor OTA with an NMOS
+  pair. VBN sits near 0.14 V at tt, so the output device of the pair was in
+  triode and the replica output settled 40 mV under VCM. Fix: the pair now has
+  diode loads, and a PMOS mirror of the output side feeds the VBN diode.
+* Failure: the loop had two slow nodes (the amplifier output and the replica
+  output) and a phase margin of 14° at tt, and transients stopped in ngspice
+  at the first kick on VBN. Fix: the diode loads make the amplifier output a
+  fast node, and 1 pF on the replica output makes it the single dominant
+  pole. Margin 90° at tt (stability bench).
+* Failure: the amplifiers were 7.3 and 4 times wider than the replica at
+  minimum width, and the narrow-channel shift put the amplifier's balance gate
+  level 31 mV away from VXB. Fix: each amplifier device is four fingers of the
+  replica width. The difference is now 0.06 mV at tt.
+* Failure: a Cs plate net named ``top`` inside a subcircuit drew about 250 nA
+  out of VXB in ngspice. After the nets were renamed the current was gone. The
+  cause was not found.
+* Open: at ff_hot the replica NMOS is too strong even with VBN near 40 mV, and
+  the replica output stays 25 mV under VCM. No attempt has been made yet.
+
+Second integrator offset
+------------------------
+
+* Failure: with NMOS-only CDS switches, INT2 moved +22 mV per conversion with
+  both inputs at VCM (4.4 fC into its summing node), which through the
+  first-stage pole would shift the mean by about 4 fF. Cause: channel charge of
+  the three CDS switches at the end of the sample. Fix: each CDS switch is an
+  NMOS 0.15/0.13 with a PMOS 0.5/0.13 on the complement, sized so that the
+  charges cancel. The drift is 1.5 mV per conversion at tt (scratch run). The
+  balance depends on the corner and has not been checked at ss_cold or ff_hot.
+
+Benches
+-------
+
+* The stability bench's operating point has two solutions at ss_cold, one
+  with the replica loop out of range. A nodeset near the working point picks
+  the right one. The bench prints no margin when the replica output is more
+  than 20 mV from VCM.
+* The settling bench first stepped the output down from its reset level, which
+  at ss_cold is near 0.09 V, so the output ran into the rail and moved 32 % of
+  a full step. The step now goes up, toward mid-rail, at every corner. The
+  bench prints no figure when the step is under half of Cs/Cint1·Vr.
+* The comparator bench sets chgtol=1e-17. With the default the time step runs
+  loose through the latch decision and the decision can flip at ff.
+
+Whole-modulator transient
+-------------------------
+
+The rows on the whole modulator (function_tt, mean_error, power,
+testmode_error) have no figure, because ngspice stops the transient with
+"timestep too small" within the first conversions. Attempts, all on the
+whole modulator at tt unless stated:
+
+#. ``method=gear reltol=1e-4`` from an operating point: the operating point
+   does not converge, the transient fallback is used, and the run stops at
+   0.27 µs.
+#. Supply ramped from zero with ``uic``: stops at 39 µs, the first fall of CLK,
+   with the same options, with trap, with ``itl4=100``, with ``rshunt`` up to
+   1e10 and with KLU.
+#. The sequencer alone with ideal sources: stops at the first edges with
+   every option above. It runs through only with ``chgtol=1e-15`` (2 ms in
+   122 CPU-s, about 19 CPU-s a conversion) or ``chgtol=1e-17``.
+#. The whole modulator with ``chgtol=1e-15`` and the supply ramp: stops at
+   7.8 µs. With ``chgtol=1e-17`` and a fixed supply: stops at 391 µs.
+#. A scratch copy of the kit models with the PSP gate-current switch off lets
+   the sequencer and clock-gap cell run with the kit's other settings, but the
+   whole modulator still stops at 159 µs. The copy is not used anywhere else.
+#. The integrators alone with control sources run 14 conversions at
+   ``method=gear reltol=1e-4`` (about 1 CPU-s a conversion). Adding the
+   clock-gap cell on the same VBN makes them stop at its output edges.
+
+The failures sit at the edges of the standard cells and of the clock-gap cell.
+The failing nodes are outputs and internal stack nodes whose current falls to
+leakage between edges. Even where a setting carries the run through, the
+sequencer's 626 transistors (6 flops and 103 gates) cost about 10 ms a time
+point, so a 266-conversion run would take hours. The next step is a much
+smaller sequencer output set, with the non-overlap moved into the clock-gap
+cell, and a clock-gap cell without floating stack nodes.

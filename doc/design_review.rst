@@ -1,0 +1,111 @@
+NASIC design review
+===================
+
+The plan was read against the specification before design, and every fault
+below was shown with a concrete case. The second group came from a later
+reading of the plan. Where the covering test cannot give a figure yet, the
+row says so and the item is on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Cs A stepped with the same sign as EX, so each path integrated ΔC + y·Cs
+       and the loop settled at −ΔC/Cs.
+     - blocks rows
+     - qA = (Cx − Cr)·Vr − y·Cs·Vr and qB = −qA, y = +1 when V2 is under VCM.
+       The sequencer drives Cs A to VDD before its step for y = +1.
+     - modulator bench at 21 fF (no figure yet, whole-modulator transient)
+   * - DR-2
+     - A reset-level auto-zero left the summing node at VCM − state/A, and the
+       pair carried 2·12.5 pF·state/A to the other path at each hand-over
+       (pole near 0.4).
+     - blocks rows
+     - The CDS sample is taken at the held state. ε1 must stay ≤ 0.05.
+     - int1_twopath bench: ε1 = 0.018 at tt
+   * - DR-3
+     - C4A was dumped and recharged while INT1 A auto-zeroed, so it carried a
+       constant and held E[x] off zero.
+     - blocks rows
+     - C4 is a ping-pong pair per path, switched by the conversion parity.
+     - INT2 transfer checked at tt in a scratch block run; model_agreement
+       later
+   * - DR-4
+     - A strobe placed 10 µs before the end of phase 1 needed a 29 µs delay
+       cell, which spread tenfold over corners.
+     - blocks rows
+     - The strobe follows the falling edge of CLK in phase 1, the Cs preset
+       the second half of phase 1.
+     - comparator bench at ss_cold (0.32 µs); modulator at ss_cold later
+   * - DR-5
+     - The n-well centring loop had 45 mV of range against 150 mV needed.
+     - blocks rows
+     - No well control. The replica loop sets VBN from IREF and gives VXB.
+     - stability bench (VXB against the amplifier gate level: 0.06 mV at tt);
+       startup bench
+   * - DR-6
+     - The pair's charge was never initialised, both first-stage outputs
+       railed at power-up and recovered in 15 to 25 conversions.
+     - costs margin
+     - RST_N holds the summing nodes, COM and TCOM at VXB with the
+       integration capacitors shorted; a TM change is a two-conversion reset.
+     - startup bench prints the states after reset; modulator and test-mode
+       benches start from reset and from a TM change
+   * - DR-7
+     - The switch between the output and the PMOS gate saw up to 0.125 V off
+       and leaked into the 32 fF gate node at ff_hot.
+     - costs margin
+     - With VXB the gate sits within mismatch of the summing node, so that
+       switch sees almost no voltage.
+     - mean_error at ff_hot and testmode_error with mismatch (no figure yet)
+   * - DR-8
+     - The deck was nearer 450 transistors than 300 and 8 clock edges a
+       conversion cost about 100 time points, so CI did not fit.
+     - blocks CI
+     - A transistor budget and a measured cost per conversion before the long
+       decks.
+     - ``make cpu``. Still open: the sequencer alone is 626 transistors and
+       the whole-modulator transient does not run (design notes)
+   * - DR-9
+     - kT/C noise on the hold halves gives about 1.6 fF on a 256-cycle mean,
+       so a noisy model against the noiseless transient fails agreement.
+     - costs margin
+     - The model runs without noise for model_agreement and with it for inl.
+     - model_agreement (model not built yet)
+   * - DR-10
+     - Settling had 7 % margin at the kit's worst subthreshold slope, and a
+       1 MΩ excitation driver left a residual on COM.
+     - costs margin
+     - INT1 biased from IREF with four replica fingers, excitation drivers
+       under 250 kΩ.
+     - settling bench: 0.49 % at ss_cold
+   * - R2-1
+     - A 0.12 mV A-to-B virtual-ground difference moves 1.5 fC through the
+       12.5 pF pair at each hand-over (5.5 fF of error), which the mean_error
+       row, run without mismatch, cannot see.
+     - blocks rows
+     - An own row, mean_error_mismatch, runs the modulator bench at 21 fF
+       with three fixed-seed mismatch samples at every corner. The hand-over
+       difference is printed by the two-path bench (0.01 mV at tt, no
+       mismatch).
+     - mean_error_mismatch (no figure yet); int1_twopath
+   * - R2-2
+     - 0.9 pA of gate-node leakage difference between A and B moves the
+       virtual ground by 2.8 mV over 156 µs, about 117 fF of error.
+     - blocks rows
+     - The gate halves get their own budget, about 8 fA of A-to-B difference
+       per fF at ff_hot.
+     - not built yet, listed as gate_leakage_budget
+   * - R2-3
+     - Taking the test pair's ΔC from a mismatched netlist removes the pair's
+       own mismatch from the test-mode error.
+     - costs margin
+     - The test-mode bench takes the nominal pair at the corner, capacitance
+       over the mismatch scale of each device.
+     - testmode bench (no figure yet)

@@ -1,0 +1,56 @@
+# NASIC
+
+NASIC is a capacitance-to-digital converter IP in IHP SG13G2 (sg13_lv devices) for the sensor die of a wirelessly powered intraocular pressure implant. It turns the difference ΔC = Cx − Cr between a MEMS pressure capacitor and a sealed reference, about 6 pF each, into a ±1 bitstream Y whose mean is ΔC/Cs with Cs = 250 fF, over 0 to 42 fF (0 to 70 mmHg above ambient). It runs from a rectified 0.5 to 0.6 V supply at 3200 conversions per second and is designed for under 80 nW.
+
+The converter is a second-order switched-capacitor delta-sigma modulator. Both integrators use a two-transistor inverter in deep subthreshold as the amplifier, with correlated double sampling taken at the held integrator state on a hold capacitor of one tenth of the integration capacitor. A replica bias loop sets the inverter currents from IREF and gives the virtual-ground level VXB, with no device stacked in series with the inverter pair.
+
+```
+            ER ─┤├─ Cr ─┐                      ┌──────────── y ◄─────────────┐
+ sensor     EX ─┤├─ Cx ─┴─ COM ─┬─► sj1A ─[ INT1 A ]─ V1A ─┐                 │
+                                └─► sj1B ─[ INT1 B ]─ V1B ─┴─[ INT2 ]─ V2 ─[ COMP ]─► Y
+ test pair   (TM=1) Ctr, Ctx ── TCOM ─┘     ▲ Cs A/B (±y)      bilinear      ▲
+                                            │                  C3, C4        │
+ IREF, VCM ──► [ BIAS replica loop ] ─ VBN, VXB ──► every amplifier          │
+ CLK, RST_N, TM ─► [ SEQ logic ] ─► [ CLKGEN gap delays ] ──────────────────┘
+```
+
+## Results
+
+Figures are from `signoff sim` runs of the schematic netlists (no extracted layout exists yet), run on 2026-12-21. A row marked open is listed with its reason in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| function_tt, mean_error, power | 5 fF, 80 nW | no figure | no figure | no figure | open: the whole-modulator transient stops in ngspice |
+| testmode_error | 6 fF | no figure | no figure | no figure | open, as above |
+| settling (ss_cold) | 1 % | 0.20 % | 0.49 % | 2.7 % | met at ss_cold |
+| comparator (ss_cold) | 5 µs | 0.057 µs | 0.32 µs | 0.020 µs | met |
+| int1_stability | 60° | 121° | 148° | no figure | open at ff_hot |
+| int2_stability | 60° | 92° | 92° | no figure | open at ff_hot |
+| bias_stability | 60° | 90° | 90° | no figure | open at ff_hot |
+| bias_startup | 2000 µs | 428 µs | 437 µs | 420 µs | met |
+| first-stage pole ε1 (plan, not a row) | 0.05 | 0.018 | | | two-path bench |
+
+The model, INL and logic rows are not built yet.
+
+## Use
+
+The project needs the sign-off command `signoff` (installed on the project's machines), ngspice 45, xschem, Yosys with read_slang, tclsh 8.6 and the IHP SG13G2 PDK under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make run` | The main job: the modulator at tt and 21 fF, printing E(Y), the error and the power |
+| `make test` | What CI runs: netlists, synthesis, the tcltest tests and `signoff run` on every configuration in `signoff/` |
+
+`make cpu` records CPU seconds and time points of a 10- and a 266-conversion modulator run in `build/cpu/results.txt`. It is a benchmark and takes hours.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `cells/*.sch` | Leaf cells as xschem schematics, netlisted by `make cells` |
+| `cells/nasic.spice` | The top assembly |
+| `rtl/nasic_seq.sv` | The sequencer, synthesised by `make seq` to kit cells |
+| `benches/*.sp` | One ngspice deck for each bench |
+| `tools/bitstream.tcl` | sinc² mean, plain mean, least-squares line and INL |
+| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `doc/` | Design notes and the design review table |
