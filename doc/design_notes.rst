@@ -102,6 +102,10 @@ Benches
   at ss_cold is near 0.09 V, so the output ran into the rail and moved 32 % of
   a full step. The step now goes up, toward mid-rail, at every corner. The
   bench prints no figure when the step is under half of Cs/Cint1·Vr.
+* The stability bench reaches its operating point only through ngspice's
+  transient fallback (signoff notes this), because the switched-capacitor
+  plates of the two reset-state integrators that make VBN and VXB have no DC
+  path of their own. The loops under test are on DC paths.
 * The comparator bench sets chgtol=1e-17. With the default the time step runs
   loose through the latch decision and the decision can flip at ff.
 
@@ -130,6 +134,13 @@ whole modulator at tt unless stated:
 #. The integrators alone with control sources run 14 conversions at
    ``method=gear reltol=1e-4`` (about 1 CPU-s a conversion). Adding the
    clock-gap cell on the same VBN makes them stop at its output edges.
+#. A scratch clock-gap cell without floating stack nodes (a PMOS current
+   source from VXB charging each ramp, an NMOS switch discharging it): the
+   whole modulator still stops at 79.5 µs, during reset, with the default
+   chgtol and with ``chgtol=1e-17``.
+#. ``make cpu`` with a 12-conversion run and ``chgtol=1e-17``: 16.8 CPU-s and
+   1411 time points before it stopped at 94 µs (``build/cpu/results.txt``).
+   No 266-conversion figure exists.
 
 The failures sit at the edges of the standard cells and of the clock-gap cell.
 The failing nodes are outputs and internal stack nodes whose current falls to

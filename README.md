@@ -28,7 +28,7 @@ Figures are from `signoff sim` runs of the schematic netlists (no extracted layo
 | int2_stability | 60° | 92° | 92° | no figure | open at ff_hot |
 | bias_stability | 60° | 90° | 90° | no figure | open at ff_hot |
 | bias_startup | 2000 µs | 428 µs | 437 µs | 420 µs | met |
-| first-stage pole ε1 (plan, not a row) | 0.05 | 0.018 | | | two-path bench |
+| int1_pole, ε1 (own row from the plan) | 0.05 | 0.018 | | | met at tt |
 
 The model, INL and logic rows are not built yet.
 
