@@ -103,9 +103,9 @@ Benches
   a full step. The step now goes up, toward mid-rail, at every corner. The
   bench prints no figure when the step is under half of Cs/Cint1·Vr.
 * The stability bench reaches its operating point only through ngspice's
-  transient fallback (signoff notes this), because the switched-capacitor
-  plates of the two reset-state integrators that make VBN and VXB have no DC
-  path of their own. The loops under test are on DC paths.
+  transient fallback, which signoff notes. The cause was not found. At tt the
+  figures agree with the scratch runs made before the reset-state integrators
+  were added to the bench.
 * The comparator bench sets chgtol=1e-17. With the default the time step runs
   loose through the latch decision and the decision can flip at ff.
 
