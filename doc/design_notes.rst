@@ -77,8 +77,13 @@ Replica bias loop
 * Failure: a Cs plate net named ``top`` inside a subcircuit drew about 250 nA
   out of VXB in ngspice. After the nets were renamed the current was gone. The
   cause was not found.
-* Open: at ff_hot the replica NMOS is too strong even with VBN near 40 mV, and
-  the replica output stays 25 mV under VCM. No attempt has been made yet.
+* Open: at ff_hot VBN falls to about 35 mV. The VBN diode then has only 35 mV
+  across it and sits in triode, so it carries less current than the replica
+  NMOS at the same gate voltage with VCM on its drain. The error amplifier,
+  with diode loads, runs out of input range before it can lower VBN further,
+  and the replica output stays 25 mV under VCM. A fix needs a higher-threshold
+  NMOS family for the amplifiers, or a diode held at a drain voltage near
+  VCM. No attempt has been made yet.
 
 Second integrator offset
 ------------------------
