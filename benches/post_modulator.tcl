@@ -8,20 +8,7 @@ proc fail {message} {
 # Each name must stand on its own line as "name = number", as meas and print
 # write it. A repeat of the same value is allowed, a different one is not.
 proc log_values {path names} {
-    if {[catch {
-        set channel [open $path r]
-        try {
-            set text [read $channel]
-        } finally {
-            close $channel
-        }
-    } message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "POSIX"} {
-            set message [lindex $code 2]
-        }
-        error "cannot read $path: $message"
-    }
+    set text [bitstream::read_text "" $path]
 
     set found [dict create]
     set line_number 0

@@ -143,6 +143,8 @@ whole modulator at tt unless stated:
    source from VXB charging each ramp, an NMOS switch discharging it): the
    whole modulator still stops at 79.5 µs, during reset, with the default
    chgtol and with ``chgtol=1e-17``.
+#. The scratch model copy without gate current together with
+   ``chgtol=1e-16``: the whole modulator stops at 49 µs, during reset.
 #. ``make cpu`` with a 12-conversion run and ``chgtol=1e-17``: 16.8 CPU-s and
    1411 time points before it stopped at 94 µs (``build/cpu/results.txt``).
    No 266-conversion figure exists.

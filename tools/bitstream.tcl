@@ -1,5 +1,5 @@
 namespace eval bitstream {
-    namespace export read_bits sinc2_mean rect_mean fit_line inl worst is_number as_double
+    namespace export read_text read_bits sinc2_mean rect_mean fit_line inl worst is_number as_double
     variable number_pattern {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 }
 
@@ -57,7 +57,8 @@ proc bitstream::last_values {caller bits length} {
 
 # BITSTREAM FILES
 
-proc bitstream::read_bits {path} {
+# The message names the file and the system's reason, without Tcl's prefix.
+proc bitstream::read_text {caller path} {
     if {[catch {
         set channel [open $path r]
         try {
@@ -70,8 +71,13 @@ proc bitstream::read_bits {path} {
         if {[lindex $code 0] eq "POSIX"} {
             set message [lindex $code 2]
         }
-        error "read_bits: cannot read $path: $message"
+        error "${caller}cannot read $path: $message"
     }
+    return $text
+}
+
+proc bitstream::read_bits {path} {
+    set text [read_text "read_bits: " $path]
 
     set values {}
     set line_number 0
