@@ -84,7 +84,7 @@ cl44 ta_n 0 5f
 cl45 tb_n 0 5f
 cl46 y 0 5f
 
-* The logic at 0.5 V moves charges of a few fC, far below the default chgtol,
+* The logic at 0.5 V moves charges of a few fC, below the 10 fC default chgtol,
 * so the step control would skip gate transitions and let flops race through.
 * Gear with reltol=1e-4 avoids the step failures that the kit models give at
 * CLK edges.

@@ -96,6 +96,32 @@ Second integrator offset
   charges cancel. The drift is 1.5 mV per conversion at tt (scratch run). The
   balance depends on the corner and has not been checked at ss_cold or ff_hot.
 
+Sequencer and clock-gap cell
+----------------------------
+
+The sequencer is 6 flops and 103 other kit cells, 636 transistors. The check
+deck (``make seq-check``, ``chgtol=1e-17``) passes at tt, ss_cold and ff_hot
+with 89 edges checked and gaps of 290 to 427 ns on the summing-node side and
+562 to 855 ns on the plate side. It costs 34 to 47 CPU-s a conversion.
+
+* Failure: flat synthesis gated C3BR with CLK and the gap together, and C3BR
+  pulsed on at the phase-1 fall of CLK. Fix: the gap and window logic are kept
+  as their own blocks through synthesis.
+* Failure: with the default chgtol the time step ran over gate transitions at
+  0.55 V, the counter advanced twice and RUN came out wrong. Fix: the check
+  deck runs with ``chgtol=1e-17``.
+* Open: every gated output turns off at both edges of CLK, so the COM, HOLD
+  and CDS switches open for 0.3 to 0.5 µs in the middle of each phase. Only
+  the plate group and the half-phase outputs need the gap after the falling
+  edge.
+* Open: CSAH_N and CSAL follow Q directly. If the comparator resolves after
+  the plate gap ends, both plate drivers can conduct for a gate delay.
+* Open: the Cs bottom plates float while RUN is low, so the reset does not set
+  the Cs charge.
+* Open: the sequencer draws 6.2 nW at tt (3.2 nW of it leakage) and the
+  clock-gap cell 3.15 nW, against 5 nW budgeted for both, with 5 fF on every
+  output. At ff_hot the sequencer's leakage alone is about 55 nW.
+
 Benches
 -------
 
