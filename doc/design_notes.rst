@@ -178,7 +178,7 @@ whole modulator at tt unless stated:
 The failures sit at the edges of the standard cells and of the clock-gap cell.
 The failing nodes are outputs and internal stack nodes whose current falls to
 leakage between edges. Even where a setting carries the run through, the
-sequencer's 626 transistors (6 flops and 103 gates) cost about 10 ms a time
+sequencer's 636 transistors (6 flops and 103 other cells) cost about 10 ms a time
 point, so a 266-conversion run would take hours. The next step is a much
 smaller sequencer output set, with the non-overlap moved into the clock-gap
 cell, and a clock-gap cell without floating stack nodes.

@@ -70,7 +70,7 @@ row says so and the item is on ``signoff/pending``.
      - blocks CI
      - A transistor budget and a measured cost per conversion before the long
        decks.
-     - ``make cpu``. Still open: the sequencer alone is 626 transistors and
+     - ``make cpu``. Still open: the sequencer alone is 636 transistors and
        the whole-modulator transient does not run (design notes)
    * - DR-9
      - kT/C noise on the hold halves gives about 1.6 fF on a 256-cycle mean,
