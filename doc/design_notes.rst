@@ -83,7 +83,15 @@ Replica bias loop
   with diode loads, runs out of input range before it can lower VBN further,
   and the replica output stays 25 mV under VCM. A fix needs a higher-threshold
   NMOS family for the amplifiers, or a diode held at a drain voltage near
-  VCM. No attempt has been made yet.
+  VCM.
+* Attempt 1 at the ff_hot limit (scratch netlist, not kept): an NMOS source
+  follower (0.3/4) from the diode's drain to VBN with a 0.15/2 sink, so the
+  diode's drain sits a threshold above VBN. At ff_hot the replica output came
+  within 8 mV of VCM and the stability bench printed 91, 131 and 92 degrees.
+  At ss_cold the start-up bench settled in 594 µs, but the diode's drain rose
+  to 0.435 V of 0.5 V, leaving the PMOS that feeds it 65 mV, and the stability
+  bench's operating point landed in the loop's out-of-range DC solution with
+  every nodeset tried. The change was taken back.
 
 Second integrator offset
 ------------------------
