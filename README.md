@@ -38,7 +38,7 @@ The project needs the sign-off command `signoff` (installed on the project's mac
 
 | Command | What it does |
 |---|---|
-| `make run` | The main job: the modulator at tt and 21 fF, printing E(Y), the error and the power |
+| `make run` | The main job: the modulator at tt and 21 fF, printing E(Y), the error and the power. At present ngspice stops this transient early (doc/design_notes.rst), so it prints the simulator's error instead |
 | `make test` | What CI runs: netlists, synthesis, the tcltest tests and `signoff run` on every configuration in `signoff/` |
 
 `make cpu` records CPU seconds and time points of a 10- and a 266-conversion modulator run in `build/cpu/results.txt`. It is a benchmark and takes hours.
