@@ -52,6 +52,11 @@ ratio of successive changes over conversions 5 to 11. The scratch bench took
 the decay of the state itself. The summing-node difference at each hand-over
 settles to about +0.01 mV after the second conversion (−1.2 mV in the first).
 
+Open: the committed two-path bench at ss_cold moves the state difference by
+only 2.3 mV at the step and gives ε1 = 0.15, and at ff_hot it prints no ε1.
+The row holds at tt only, where the plan sets it, and these corners were not
+investigated.
+
 The loop gain of the integrating state is low. With β = 0.038 the amplifier
 gives a low-frequency loop gain of about 1.4 at tt, so a Cs step moves the
 output by about 65 % of Cs/Cint1·Vr within the phase (settling bench, step
@@ -101,8 +106,10 @@ Second integrator offset
   first-stage pole would shift the mean by about 4 fF. Cause: channel charge of
   the three CDS switches at the end of the sample. Fix: each CDS switch is an
   NMOS 0.15/0.13 with a PMOS 0.5/0.13 on the complement, sized so that the
-  charges cancel. The drift is 1.5 mV per conversion at tt (scratch run). The
-  balance depends on the corner and has not been checked at ss_cold or ff_hot.
+  charges cancel. The drift is 1.5 mV per conversion at tt (scratch run).
+* Open: the balance holds at tt only. The same scratch run gives −7 to
+  −21 mV per conversion at ss_cold and −16 to −18 mV per conversion at
+  ff_hot.
 
 Sequencer and clock-gap cell
 ----------------------------
