@@ -68,6 +68,7 @@ let cs_a = @c.xdut.xint1.xccsa.c1[capacitance]/@c.xdut.xint1.xccsa.c1[scale]
 let cs_b = @c.xdut.xint1.xccsb.c1[capacitance]/@c.xdut.xint1.xccsb.c1[scale]
 let cs = (cs_a + cs_b)/2*1e15
 echo "cs_ff = $&cs"
+echo "record_length = 256"
 echo "delta_ff_set = $&delta_ff_c"
 
 * POWER

@@ -50,9 +50,13 @@ set run_dir $env(SIGNOFF_DIR)
 
 if {[catch {
     set bits [bitstream::read_bits [file join $run_dir bits.txt]]
-    set found [log_values [file join $run_dir run.log] {cs_ff delta_ff_set}]
+    set found [log_values [file join $run_dir run.log] {cs_ff delta_ff_set record_length}]
 } message]} {
     fail $message
+}
+set record_length [dict get $found record_length]
+if {[llength $bits] != $record_length} {
+    fail "bits.txt holds [llength $bits] conversions where the deck asked for [format %g $record_length]"
 }
 set cs_ff [dict get $found cs_ff]
 set delta_ff_set [dict get $found delta_ff_set]

@@ -62,6 +62,7 @@ let cs_a = @c.xdut.xint1.xccsa.c1[capacitance]/@c.xdut.xint1.xccsa.c1[scale]
 let cs_b = @c.xdut.xint1.xccsb.c1[capacitance]/@c.xdut.xint1.xccsb.c1[scale]
 let cs = (cs_a + cs_b)/2*1e15
 echo "cs_ff = $&cs"
+echo "record_length = 128"
 let ctr = @c.xdut.xtmcap.xc1.c1[capacitance]/@c.xdut.xtmcap.xc1.c1[scale]
 let ctx = @c.xdut.xtmcap.xc2.c1[capacitance]/@c.xdut.xtmcap.xc2.c1[scale]
 let pair_ff = (ctx - ctr)*1e15

@@ -32,7 +32,8 @@ proc bits_text {bits} {
     return "[join $lines \n]\n"
 }
 
-# A bits or log argument of "none" leaves that file out.
+# A bits or log argument of "none" leaves that file out. A log without a
+# record_length line gets one that matches the bits.
 proc run_folder {name bits log} {
     set folder [file join $::scratch $name]
     file mkdir $folder
@@ -40,6 +41,9 @@ proc run_folder {name bits log} {
         write_file [file join $folder bits.txt] [bits_text $bits]
     }
     if {$log ne "none"} {
+        if {$bits ne "none" && ![string match *record_length* $log]} {
+            append log "record_length = [llength $bits]\n"
+        }
         write_file [file join $folder run.log] $log
     }
     return $folder
@@ -195,6 +199,14 @@ test post-2.11 {zero cs_ff} -body {
 test post-2.12 {SIGNOFF_DIR empty} -body {
     failure [run_post ""]
 } -match glob -result {1 0 {*SIGNOFF_DIR is not set}}
+
+test post-2.13 {record shorter than the deck asked for} -body {
+    failure [run_post [run_folder short {1 -1 1} "cs_ff = 30\ndelta_ff_set = 21\nrecord_length = 256\n"]]
+} -match glob -result {1 0 {*bits.txt holds 3 conversions where the deck asked for 256}}
+
+test post-2.14 {garbled record_length} -body {
+    failure [run_post [run_folder no_length {1 -1} "cs_ff = 30\ndelta_ff_set = 21\nrecord_length = x\n"]]
+} -match glob -result {1 0 {*run.log:3: record_length line is garbled: "record_length = x"}}
 
 # SUMMARY
 
