@@ -186,6 +186,11 @@ whole modulator at tt unless stated:
    chgtol and with ``chgtol=1e-17``.
 #. The scratch model copy without gate current together with
    ``chgtol=1e-16``: the whole modulator stops at 49 µs, during reset.
+#. A scratch deck with every analog cell and the comparator but ideal
+   control sources in place of the sequencer and clock-gap cell: it stops at
+   the comparator strobe of the seventh conversion (2.91 ms). The comparator's
+   latch is a further place where the step control fails, as its own bench
+   already showed by needing ``chgtol=1e-17``.
 #. ``make cpu`` with a 12-conversion run and ``chgtol=1e-17``: 16.8 CPU-s and
    1411 time points before it stopped at 94 µs (``build/cpu/results.txt``).
    No 266-conversion figure exists.
