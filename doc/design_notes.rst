@@ -191,6 +191,20 @@ whole modulator at tt unless stated:
    the comparator strobe of the seventh conversion (2.91 ms). The comparator's
    latch is a further place where the step control fails, as its own bench
    already showed by needing ``chgtol=1e-17``.
+#. The same scratch deck with ``chgtol=1e-17`` runs through: 40 conversions
+   at tt and 21 fF in 277 CPU-s (about 7 CPU-s a conversion for the analog
+   cells and the comparator). The loop has the right sign: the rectangular
+   mean of 32 conversions is 0.0625 (15.6 fF, one step of that mean is
+   7.8 fF). V1A spans 28 to 519 mV and V2 nearly rail to rail, wider than the
+   plan's ±0.21 V. The supply carries 81 nA without the sequencer and
+   clock-gap cell.
+#. The same scratch deck over the full record (3.2 conversions of reset, 8 to
+   settle, 256 measured) at tt, sinc² mean with Cs = 249.93 fF from the
+   netlist: 0 fF reads −1.15 fF and 42 fF reads 40.90 fF, errors of 1.15 and
+   1.10 fF against the specification's 5 fF. Each run took about 550 CPU-s
+   and 574,000 time points. These runs have ideal control sources and are not
+   the function_tt row, but they show the transistor-level integrators,
+   comparator and excitation doing the conversion.
 #. ``make cpu`` with a 12-conversion run and ``chgtol=1e-17``: 16.8 CPU-s and
    1411 time points before it stopped at 94 µs (``build/cpu/results.txt``).
    No 266-conversion figure exists.
