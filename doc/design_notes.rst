@@ -200,9 +200,13 @@ whole modulator at tt unless stated:
    clock-gap cell.
 #. The same scratch deck over the full record (3.2 conversions of reset, 8 to
    settle, 256 measured) at tt, sinc² mean with Cs = 249.93 fF from the
-   netlist: 0 fF reads −1.15 fF and 42 fF reads 40.90 fF, errors of 1.15 and
-   1.10 fF against the specification's 5 fF. Each run took about 550 CPU-s
-   and 574,000 time points. These runs have ideal control sources and are not
+   netlist: 0 fF reads −1.15 fF, 21 fF reads 19.86 fF and 42 fF reads
+   40.90 fF, errors of 1.15, 1.14 and 1.10 fF against the specification's
+   5 fF (the 21 fF figure also through ``benches/post_modulator.tcl``). Each
+   run took about 572,000 time points and 550 to 2050 CPU-s on a loaded
+   machine. The supply carried 81 nA (45 nW at 0.55 V, excitation included),
+   to which the sequencer (6.2 nW) and the clock-gap cell (3.15 nW), measured
+   in their own check deck, would add about 9 nW. These runs have ideal control sources and are not
    the function_tt row, but they show the transistor-level integrators,
    comparator and excitation doing the conversion.
 #. ``make cpu`` with a 12-conversion run and ``chgtol=1e-17``: 16.8 CPU-s and
