@@ -32,6 +32,8 @@ Figures are from `signoff sim` runs of the schematic netlists (no extracted layo
 
 The model, INL and logic rows are not built yet.
 
+Scratch runs with ideal control sources in place of the sequencer and clock-gap cell, not rows, put the transistor-level integrators, comparator and excitation through the full 256-conversion record at tt: 0, 21 and 42 fF read within 1.15 fF of the input (doc/design_notes.rst).
+
 ## Use
 
 The project needs the sign-off command `signoff` (installed on the project's machines), ngspice 45, xschem, Yosys with read_slang, tclsh 8.6 and the IHP SG13G2 PDK under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the pending list.
