@@ -33,22 +33,23 @@ edges.
      - NMOS 0.15/0.13 with PMOS 0.5/0.13
      - 0.041
      - same scratch bench
-   * - 3 (kept)
-     - 0.6/4, 0.6/0.5, four fingers each
+   * - 3
+     - 0.6/4, 0.6/0.5
      - as attempt 2
      - 0.037
      - same scratch bench
-   * - 3 (kept)
-     - as above
-     - as above
+   * - kept
+     - as attempt 3, each device four fingers of the replica width
+     - as attempt 2
      - 0.018
      - ``signoff sim signoff/nasic.toml int1_twopath --corner tt``
 
 The limit is met, so the fallback (a second CDS inverter in cascade) is not
 used. The committed bench and the scratch bench differ in how the figure is
 taken. The committed one starts both paths from reset, so the state
-difference relaxes toward an offset of about −25 mV, and ε1 is taken from the
-ratio of successive changes over conversions 5 to 11. The scratch bench took
+difference carries an offset (about −30 mV after the step) and relaxes
+slowly, and ε1 is taken from the ratio of successive changes over
+conversions 5 to 11. The scratch bench took
 the decay of the state itself. The summing-node difference at each hand-over
 settles to about +0.01 mV after the second conversion (−1.2 mV in the first).
 
