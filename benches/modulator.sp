@@ -49,12 +49,13 @@ save v(Y) v(VDD) v(VCM) v(xdut.V1A) v(xdut.V1B) v(xdut.V2) i(vrect) i(vvcm) i(vc
 tran 1u 83.125m 0 2u uic
 let conv = 312.5e-6
 let tstart = 10*conv
-let tstop = 266*conv
+let records = 256
+let tstop = (10 + records)*conv
 
 * RECORD
 shell rm -f bits.txt
 let k = 0
-while k < 256
+while k < records
   let tk = (10 + k)*conv + 2.5*78.125e-6
   meas tran yk find v(Y) at=$&tk
   let yb = 2*(yk gt vdd_c/2) - 1
@@ -68,7 +69,7 @@ let cs_a = @c.xdut.xint1.xccsa.c1[capacitance]/@c.xdut.xint1.xccsa.c1[scale]
 let cs_b = @c.xdut.xint1.xccsb.c1[capacitance]/@c.xdut.xint1.xccsb.c1[scale]
 let cs = (cs_a + cs_b)/2*1e15
 echo "cs_ff = $&cs"
-echo "record_length = 256"
+echo "record_length = $&records"
 echo "delta_ff_set = $&delta_ff_c"
 
 * POWER

@@ -42,12 +42,13 @@ save v(Y) v(VDD) v(VCM) v(xdut.V1A) v(xdut.V1B) v(xdut.V2) i(vrect) i(vvcm) i(vc
 tran 1u 44.0625m 0 2u uic
 let conv = 312.5e-6
 let tstart = 13*conv
-let tstop = 141*conv
+let records = 128
+let tstop = (13 + records)*conv
 
 * RECORD
 shell rm -f bits.txt
 let k = 0
-while k < 128
+while k < records
   let tk = (13 + k)*conv + 2.5*78.125e-6
   meas tran yk find v(Y) at=$&tk
   let yb = 2*(yk gt vdd_c/2) - 1
@@ -62,7 +63,7 @@ let cs_a = @c.xdut.xint1.xccsa.c1[capacitance]/@c.xdut.xint1.xccsa.c1[scale]
 let cs_b = @c.xdut.xint1.xccsb.c1[capacitance]/@c.xdut.xint1.xccsb.c1[scale]
 let cs = (cs_a + cs_b)/2*1e15
 echo "cs_ff = $&cs"
-echo "record_length = 128"
+echo "record_length = $&records"
 let ctr = @c.xdut.xtmcap.xc1.c1[capacitance]/@c.xdut.xtmcap.xc1.c1[scale]
 let ctx = @c.xdut.xtmcap.xc2.c1[capacitance]/@c.xdut.xtmcap.xc2.c1[scale]
 let pair_ff = (ctx - ctr)*1e15

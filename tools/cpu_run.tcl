@@ -52,12 +52,20 @@ foreach conversions $argv {
 
     # RUN DECK
     set body [join [lrange [split $deck \n] 1 end] \n]
-    set body [string map [list \
+    # A deck line that is no longer there would leave the run at full length,
+    # so each one must be found.
+    set edits [list \
         ".include cells/nasic.spice" ".include [file join $root cells nasic.spice]" \
         "tran 1u 83.125m 0 2u uic" "tran 1u $stop 0 2u uic" \
-        "while k < 256" "while k < $measured" \
-        "let tstop = 266*conv" "let tstop = $conversions*conv" \
-        ".endc" "rusage all\n.endc"] $body]
+        "let records = 256" "let records = $measured" \
+        ".endc" "rusage all\n.endc"]
+    foreach {from to} $edits {
+        if {[string first $from $body] < 0} {
+            puts stderr "cpu_run: benches/modulator.sp has no line '$from'"
+            exit 2
+        }
+    }
+    set body [string map $edits $body]
     set header "* modulator CPU benchmark, $conversions conversions at tt\n"
     foreach {lib section} {cornerMOSlv.lib mos_tt cornerCAP.lib cap_typ cornerRES.lib res_typ} {
         append header ".lib [file join $models $lib] $section\n"
