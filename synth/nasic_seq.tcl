@@ -37,8 +37,8 @@ foreach line [split [yosys tee -q -s result.string portlist $top] "\n"] {
 # the simulation time of the whole modulator, and the area script of abc
 # gave the fewest transistors.
 set dont_use {
-    *_2 *_4 *_8 *_16 sg13g2_dfrbp_* sg13g2_sdf* sg13g2_dl* sg13g2_lgcp*
-    sg13g2_slgcp* sg13g2_ebufn* sg13g2_einvn* sg13g2_sighold sg13g2_antennanp
+    *_2 *_4 *_8 *_16 sg13g2_dfrbp_* sg13g2_sdf* sg13g2_lgcp*
+    sg13g2_slgcp* sg13g2_dlygate* sg13g2_dlhq* sg13g2_dlhr_* sg13g2_dllr_* sg13g2_ebufn* sg13g2_einvn* sg13g2_sighold sg13g2_antennanp
     sg13g2_decap* sg13g2_fill* sg13g2_tie* sg13g2_buf_1 sg13g2_mux4*
 }
 set exclude {}
