@@ -6,7 +6,7 @@ CONFIG := signoff/nasic.toml
 CELLS := nasic_int1 nasic_int2 nasic_comp nasic_exc nasic_tmcap nasic_clkgen
 CELL_NETLISTS := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells seq run test signoff cpu modulator-long seq-check clean
+.PHONY: all cells seq run test signoff cpu seq-check clean
 
 all: cells seq
 
@@ -15,7 +15,7 @@ cells: $(CELL_NETLISTS)
 
 # Subcell schematics and symbols sit beside their parent, so the folder goes on
 # xschem's library path.
-$(BUILD)/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*_amp.sch) cells/nasic_bias.sch
+$(BUILD)/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch)
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(abspath cells)' \
@@ -39,15 +39,9 @@ signoff: all
 	@cat signoff/pending
 
 # CPU BENCHMARK
-# Not a timed test. It records CPU seconds and time points of a 10-conversion
-# and a 266-conversion modulator run at tt in $(BUILD)/cpu/results.txt.
+# Not a timed test. It appends the CPU seconds and time points of one
+# 266-conversion modulator run at tt and 21 fF to $(BUILD)/cpu/results.txt.
 cpu: all
-	tclsh tools/cpu_run.tcl 10 266
-
-# LONG MODULATOR RUN
-# The whole 266-conversion modulator at tt with the solver settings that carry
-# the standard cells through their edges. Far too slow for CI, see the notes.
-modulator-long: all
 	tclsh tools/cpu_run.tcl 266
 
 # SEQUENCER AND CLOCK-GAP CHECK
