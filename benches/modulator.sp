@@ -1,12 +1,12 @@
 NASIC modulator, 2 conversions in reset, 8 to settle, 256 measured
 .param vdd=0.55 iref_scale=1 delta_ff=21
 .include cells/nasic.spice
+.include $ROOT/build/seq/nasic_seq_event.spice
 .csparam vdd_c = {vdd}
 .csparam delta_ff_c = {delta_ff}
 
 * RECTIFIED SUPPLY
-* Power-up from zero with every node at 0 V, which reaches a clean start where an
-* operating point of the whole sequencer does not converge.
+* Power-up from zero with every node at 0 V.
 vrect rect 0 pwl(0 0 20u {vdd})
 rrect rect VDD 2k
 crect VDD 0 1n
@@ -41,12 +41,31 @@ cr er_s com_s 6p
 cx ex_s com_s {6p + delta_ff*1f}
 
 * DUT
-xdut VDD 0 VCM IREF CLK RST_N TM ER EX COM Y nasic
+* The sequencer runs as event-driven logic and drives the transistor core.
+xdut VDD 0 VCM IREF CLK ER EX COM Y Q DONE CLKD1 CLKD2
++ SEQ_COMA_N SEQ_COMB_N SEQ_TCOMA_N SEQ_TCOMB_N SEQ_HOLD_N SEQ_TCOMH_N SEQ_CDSA_N SEQ_INTA_N
++ SEQ_CDSB_N SEQ_INTB_N SEQ_TOPA_N SEQ_PH4_N SEQ_PH1_N SEQ_PH3_N SEQ_C4A0S_N SEQ_C4A1S_N
++ SEQ_C4A0T_N SEQ_C4A1T_N SEQ_P1A_N SEQ_C4BP_N SEQ_C4BN_N SEQ_C3BR_N SEQ_STROBE_N
++ SEQ_CSAH SEQ_CSAL_N SEQ_CSBH SEQ_CSBL_N SEQ_EA_N SEQ_EB_N SEQ_TA_N SEQ_TB_N SEQ_Y_N nasic_core
+xseq CLK RST_N TM Q DONE CLKD1 CLKD2
++ SEQ_COMA_N SEQ_COMB_N SEQ_TCOMA_N SEQ_TCOMB_N SEQ_HOLD_N SEQ_TCOMH_N SEQ_CDSA_N SEQ_INTA_N
++ SEQ_CDSB_N SEQ_INTB_N SEQ_TOPA_N SEQ_PH4_N SEQ_PH1_N SEQ_PH3_N SEQ_C4A0S_N SEQ_C4A1S_N
++ SEQ_C4A0T_N SEQ_C4A1T_N SEQ_P1A_N SEQ_C4BP_N SEQ_C4BN_N SEQ_C3BR_N SEQ_STROBE_N
++ SEQ_CSAH SEQ_CSAL_N SEQ_CSBH SEQ_CSBL_N SEQ_EA_N SEQ_EB_N SEQ_TA_N SEQ_TB_N SEQ_Y_N
++ VDD 0 nasic_seq_event
 cy Y 0 20f
 
+* OPTIONS
+* The default reltol of 1e-3 takes half the time points of the 1e-4 that the
+* block benches use. The 5 us step limit keeps the quiet halves of each phase
+* resolved.
+.options reltol=1e-3
+
 .control
-save v(Y) v(VDD) v(VCM) v(xdut.V1A) v(xdut.V1B) v(xdut.V2) i(vrect) i(vvcm) i(vclk) i(vrst) i(vtm)
-tran 1u 83.125m 0 2u uic
+* XSPICE lowers trtol to 1 for the whole circuit, which costs time points.
+set xtrtol=7
+save v(Y) v(VDD) v(VCM) v(xdut.V1A) v(xdut.V1B) v(xdut.V2) v(xdut.STROBE) i(vrect) i(vvcm) i(vclk) i(vrst) i(vtm)
+tran 1u 83.125m 0 5u uic
 let conv = 312.5e-6
 let tstart = 10*conv
 let records = 256
@@ -72,23 +91,42 @@ echo "cs_ff = $&cs"
 echo "record_length = $&records"
 echo "delta_ff_set = $&delta_ff_c"
 
-* POWER
+* V2 AT THE STROBE
+* The strobe follows CLK's fall in phase 1. V2 is taken 1 us and 10 us before
+* that fall in the last ten conversions, and the larger move is printed.
+let v2_move = 0
+let k = records - 10
+while k < records
+  let t_late = (10 + k)*conv + 38.0625e-6
+  let t_early = t_late - 9e-6
+  meas tran v2_late find v(xdut.V2) at=$&t_late
+  meas tran v2_early find v(xdut.V2) at=$&t_early
+  let move = abs(v2_late - v2_early)*1e3
+  if move > v2_move
+    let v2_move = move
+  end
+  let k = k + 1
+end
+echo "v2_settle_mv = $&v2_move"
+let half = vdd_c/2
+let t_fall = (10 + records - 1)*conv + 39.0625e-6
+meas tran strobe_at when v(xdut.STROBE)=$&half rise=1 td=$&t_fall
+let strobe_delay = (strobe_at - t_fall)*1e6
+echo "strobe_delay_us = $&strobe_delay"
+
+* POWER WITHOUT THE SEQUENCER
+* The event-driven sequencer draws nothing, so this is the core alone. The
+* power row is taken by its own bench.
 let ivdd = -i(vrect)
 let ivcm = -i(vvcm)
 let ivcmp = ivcm*(ivcm gt 0)
 let iclk = -i(vclk)
 let iclkp = iclk*(iclk gt 0)
-let irst = -i(vrst)
-let irstp = irst*(irst gt 0)
-let itm = -i(vtm)
-let itmp = itm*(itm gt 0)
 meas tran avg_vdd avg ivdd from=$&tstart to=$&tstop
 meas tran avg_vcm avg ivcmp from=$&tstart to=$&tstop
 meas tran avg_clk avg iclkp from=$&tstart to=$&tstop
-meas tran avg_rst avg irstp from=$&tstart to=$&tstop
-meas tran avg_tm avg itmp from=$&tstart to=$&tstop
-let power = vdd_c*(avg_vdd + avg_vcm + avg_clk + avg_rst + avg_tm)*1e9
-echo "power_nw = $&power"
+let core_power = vdd_c*(avg_vdd + avg_vcm + avg_clk)*1e9
+echo "core_power_nw = $&core_power"
 
 * OUTPUT RANGES
 meas tran v1a_min min v(xdut.V1A) from=$&tstart to=$&tstop

@@ -1,11 +1,11 @@
 NASIC test mode, sensor pads open, 128 conversions measured after a TM change
 .param vdd=0.55 iref_scale=1
 .include cells/nasic.spice
+.include $ROOT/build/seq/nasic_seq_event.spice
 .csparam vdd_c = {vdd}
 
 * RECTIFIED SUPPLY
-* Power-up from zero with every node at 0 V, which reaches a clean start where an
-* operating point of the whole sequencer does not converge.
+* Power-up from zero with every node at 0 V.
 vrect rect 0 pwl(0 0 20u {vdd})
 rrect rect VDD 2k
 crect VDD 0 1n
@@ -34,12 +34,31 @@ cper ER 0 0.3p
 cpex EX 0 0.3p
 
 * DUT
-xdut VDD 0 VCM IREF CLK RST_N TM ER EX COM Y nasic
+* The sequencer runs as event-driven logic and drives the transistor core.
+xdut VDD 0 VCM IREF CLK ER EX COM Y Q DONE CLKD1 CLKD2
++ SEQ_COMA_N SEQ_COMB_N SEQ_TCOMA_N SEQ_TCOMB_N SEQ_HOLD_N SEQ_TCOMH_N SEQ_CDSA_N SEQ_INTA_N
++ SEQ_CDSB_N SEQ_INTB_N SEQ_TOPA_N SEQ_PH4_N SEQ_PH1_N SEQ_PH3_N SEQ_C4A0S_N SEQ_C4A1S_N
++ SEQ_C4A0T_N SEQ_C4A1T_N SEQ_P1A_N SEQ_C4BP_N SEQ_C4BN_N SEQ_C3BR_N SEQ_STROBE_N
++ SEQ_CSAH SEQ_CSAL_N SEQ_CSBH SEQ_CSBL_N SEQ_EA_N SEQ_EB_N SEQ_TA_N SEQ_TB_N SEQ_Y_N nasic_core
+xseq CLK RST_N TM Q DONE CLKD1 CLKD2
++ SEQ_COMA_N SEQ_COMB_N SEQ_TCOMA_N SEQ_TCOMB_N SEQ_HOLD_N SEQ_TCOMH_N SEQ_CDSA_N SEQ_INTA_N
++ SEQ_CDSB_N SEQ_INTB_N SEQ_TOPA_N SEQ_PH4_N SEQ_PH1_N SEQ_PH3_N SEQ_C4A0S_N SEQ_C4A1S_N
++ SEQ_C4A0T_N SEQ_C4A1T_N SEQ_P1A_N SEQ_C4BP_N SEQ_C4BN_N SEQ_C3BR_N SEQ_STROBE_N
++ SEQ_CSAH SEQ_CSAL_N SEQ_CSBH SEQ_CSBL_N SEQ_EA_N SEQ_EB_N SEQ_TA_N SEQ_TB_N SEQ_Y_N
++ VDD 0 nasic_seq_event
 cy Y 0 20f
 
+* OPTIONS
+* The default reltol of 1e-3 takes half the time points of the 1e-4 that the
+* block benches use. The 5 us step limit keeps the quiet halves of each phase
+* resolved.
+.options reltol=1e-3
+
 .control
+* XSPICE lowers trtol to 1 for the whole circuit, which costs time points.
+set xtrtol=7
 save v(Y) v(VDD) v(VCM) v(xdut.V1A) v(xdut.V1B) v(xdut.V2) i(vrect) i(vvcm) i(vclk) i(vrst) i(vtm)
-tran 1u 44.0625m 0 2u uic
+tran 1u 44.0625m 0 5u uic
 let conv = 312.5e-6
 let tstart = 13*conv
 let records = 128
@@ -69,7 +88,7 @@ let ctx = @c.xdut.xtmcap.xc2.c1[capacitance]/@c.xdut.xtmcap.xc2.c1[scale]
 let pair_ff = (ctx - ctr)*1e15
 echo "delta_ff_set = $&pair_ff"
 
-* POWER
+* POWER WITHOUT THE SEQUENCER
 let ivdd = -i(vrect)
 let ivcm = -i(vvcm)
 let ivcmp = ivcm*(ivcm gt 0)
@@ -84,8 +103,8 @@ meas tran avg_vcm avg ivcmp from=$&tstart to=$&tstop
 meas tran avg_clk avg iclkp from=$&tstart to=$&tstop
 meas tran avg_rst avg irstp from=$&tstart to=$&tstop
 meas tran avg_tm avg itmp from=$&tstart to=$&tstop
-let power = vdd_c*(avg_vdd + avg_vcm + avg_clk + avg_rst + avg_tm)*1e9
-echo "power_nw = $&power"
+let core_power = vdd_c*(avg_vdd + avg_vcm + avg_clk + avg_rst + avg_tm)*1e9
+echo "core_power_nw = $&core_power"
 
 * OUTPUT RANGES
 meas tran v1a_min min v(xdut.V1A) from=$&tstart to=$&tstop

@@ -11,11 +11,9 @@ set models /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models
 if {[info exists ::env(PDK_ROOT)]} {
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 }
-set stdcells [file join [file dirname [file dirname $models]] .. libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-set stdcells [file normalize $stdcells]
 
-# The standard cells need chgtol=1e-17 to pass their edges at 0.55 V.
-set options "method=gear reltol=1e-4 chgtol=1e-17"
+# The options of signoff/nasic.toml; the deck sets its own chgtol.
+set options "method=gear reltol=1e-4"
 
 proc read_file {path} {
     set channel [open $path r]
@@ -56,7 +54,8 @@ foreach conversions $argv {
     # so each one must be found.
     set edits [list \
         ".include cells/nasic.spice" ".include [file join $root cells nasic.spice]" \
-        "tran 1u 83.125m 0 2u uic" "tran 1u $stop 0 2u uic" \
+        ".include \$ROOT/build/seq/nasic_seq_event.spice" ".include [file join $root build seq nasic_seq_event.spice]" \
+        "tran 1u 83.125m 0 5u uic" "tran 1u $stop 0 5u uic" \
         "let records = 256" "let records = $measured" \
         ".endc" "rusage all\n.endc"]
     foreach {from to} $edits {
@@ -70,8 +69,7 @@ foreach conversions $argv {
     foreach {lib section} {cornerMOSlv.lib mos_tt cornerCAP.lib cap_typ cornerRES.lib res_typ} {
         append header ".lib [file join $models $lib] $section\n"
     }
-    append header ".temp 37\n.options $options\n.include $stdcells\n"
-    append header ".include [file join $root build seq nasic_seq.spice]\n"
+    append header ".temp 37\n.options $options\n"
     foreach cell {nasic_int1 nasic_int2 nasic_comp nasic_exc nasic_tmcap nasic_clkgen} {
         append header ".include [file join $root build cells $cell.spice]\n"
     }
