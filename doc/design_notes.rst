@@ -115,28 +115,49 @@ Second integrator offset
 Sequencer and clock-gap cell
 ----------------------------
 
-The sequencer is 6 flops and 103 other kit cells, 636 transistors. The check
-deck (``make seq-check``, ``chgtol=1e-17``) passes at tt, ss_cold and ff_hot
-with 89 edges checked and gaps of 290 to 427 ns on the summing-node side and
-562 to 855 ns on the plate side. It costs 34 to 47 CPU-s a conversion.
+The sequencer has two views built from the same RTL by ``make seq``. The kit
+netlist (6 flops, 4 latches, 168 other kit cells, 1024 transistors) is the
+hardware, and the checks of the sequencer run it on transistors. The long
+benches run the XSPICE view, generic Yosys gates written as ngspice digital
+models by ``tools/xspice_netlist.tcl``, behind adc and dac bridges. Each
+bridge input carries the Liberty input capacitance of the kit pins it stands
+for (108 fF on RST_N, 13.9 fF on CLKD1, 2.9 fF on CLKD2). nasic_clkgen drives
+every control net through its own inverter, in three sizes, with a second
+inverter for the 13 nets that feed a transmission gate.
+
+Gap rules, as built:
+
+* Every switch turns off at CLK's rise and the next ones turn on after CLKD1
+  (summing-node side) or CLKD2 (plate side).
+* At CLK's fall in phase 1, P1A turns off at once, C3BR and the strobe follow
+  CLKD1, and the plate window opens when CLKD2 has fallen and DONE is high.
+* A switch that is on on both sides of an edge stays closed. Four latches
+  hold the previous phase's state through the first half of each phase, and
+  each kept output is ``now & (window | before)``. Without them the end of a
+  phase (CLK just risen, flops not yet switched) looks like the start of the
+  next one, and INTA and INTB glitch for a flop delay.
+* While RST_N is low every output is forced to its reset level, whatever
+  CLKD1 and CLKD2 do. While idle the Cs bottom plates sit at VCM with no gap.
+
+Failures and fixes:
 
 * Failure: flat synthesis gated C3BR with CLK and the gap together, and C3BR
   pulsed on at the phase-1 fall of CLK. Fix: the gap and window logic are kept
-  as their own blocks through synthesis.
-* Failure: with the default chgtol the time step ran over gate transitions at
-  0.55 V, the counter advanced twice and RUN came out wrong. Fix: the check
-  deck runs with ``chgtol=1e-17``.
-* Open: every gated output turns off at both edges of CLK, so the COM, HOLD
-  and CDS switches open for 0.3 to 0.5 µs in the middle of each phase. Only
-  the plate group and the half-phase outputs need the gap after the falling
-  edge.
-* Open: CSAH_N and CSAL follow Q directly. If the comparator resolves after
-  the plate gap ends, both plate drivers can conduct for a gate delay.
-* Open: the Cs bottom plates float while RUN is low, so the reset does not set
-  the Cs charge.
-* Open: the sequencer draws 6.2 nW at tt (3.2 nW of it leakage) and the
-  clock-gap cell 3.15 nW, against 5 nW budgeted for both, with 5 fF on every
-  output. At ff_hot the sequencer's leakage alone is about 55 nW.
+  as their own blocks through synthesis. The XSPICE view needed the same: with
+  the blocks flattened before abc, C3BR_N pulsed for 1 ps at every rise of CLK
+  that ends phase 1, so each block is mapped before the flatten.
+* Failure: with the first RTL every summing-node switch opened at both CLK
+  edges, INTA and INTB included, and the loop lost its feedback (R-3). Fix: the
+  gap rules above. A scratch Icarus bench with CLKD1 and CLKD2 as 0.4 and
+  0.8 µs delays and a random comparator checked 10 ms through reset, a TM
+  change and back: no plate short, no COM overlap, no INTA or INTB drop.
+* Failure: the comparator's DONE was first thought of as a NAND of the two
+  StrongARM nodes. Both nodes fall together before one recovers, so that
+  NAND fires before the decision. DONE is an AOI22 of SP with Q and SN with QB
+  and an inverter, so it is asserted only once the output latch agrees.
+* Open: the sequencer's own power and its gap widths with the kit gates'
+  delays are figures of the sequencer check and the power bench, which are
+  not built for this version yet.
 
 Benches
 -------
@@ -159,10 +180,10 @@ Benches
 Whole-modulator transient
 -------------------------
 
-The rows on the whole modulator (function_tt, mean_error, power,
-testmode_error) have no figure, because ngspice stops the transient with
-"timestep too small" within the first conversions. Attempts, all on the
-whole modulator at tt unless stated:
+The whole modulator now converts on transistors with the sequencer
+event-driven (next subsection). The first version of it, with the kit-cell
+sequencer in the transient, never got past the first conversions. Those
+attempts, all on the whole modulator at tt unless stated:
 
 #. ``method=gear reltol=1e-4`` from an operating point: the operating point
    does not converge, the transient fallback is used, and the run stops at
@@ -221,3 +242,61 @@ sequencer's 636 transistors (6 flops and 103 other cells) cost about 10 ms a tim
 point, so a 266-conversion run would take hours. The next step is a much
 smaller sequencer output set, with the non-overlap moved into the clock-gap
 cell, and a clock-gap cell without floating stack nodes.
+
+Event-driven sequencer and the clock-gap ramps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These runs used the XSPICE view of the sequencer, the transistor buffers in
+nasic_clkgen and every analog block on transistors, at tt and 21 fF, 12
+conversions, as scratch decks run directly with ngspice unless a signoff run
+is named.
+
+#. First clock-gap cell (each delay a current-starved stage into a 2 fF MIM and
+   a restoring inverter): stopped with "timestep too small" between 45 and
+   470 µs, always 0.3 to 2 µs after a CLK edge, while a ramp crossed its
+   restoring inverter. With ``set ngdebug`` every retry printed "node vdd is
+   nan". With CLKD1 and CLKD2 from ideal delayed sources the same deck ran 12
+   conversions (44 CPU-s), which located the stop in the clock-gap cell.
+#. Solver settings on that deck, each of which only moved the stop: chgtol
+   1e-17 to 1e-15, reltol 1e-4 and 1e-3, step limits of 0.25 to 2 µs, trap,
+   ``itl4`` of 3 to 100 (the stop came at the same instant, so the first
+   attempt at that step already diverges), gmin 1e-10 (no effect, since PSP103
+   through OSDI takes no gmin), vntol, abstol, cshunt and rshunt of 1e10 to
+   1e12. Without the XSPICE devices, ``rshunt=1e9`` and ``maxord=1`` carried the
+   deck through, but 1 nS on every node leaks far more than the 0.9 pA budget,
+   and ``maxord=1`` with the sequencer in stopped at 80 µs.
+#. ngspice's OSDI interface evaluates every device at ``CKTrhsOld``, which
+   after a failed Newton attempt holds the diverged iterate, and PSP103 has no
+   voltage limiting. A high-gain inverter that flips inside one long time step,
+   far from any source breakpoint, is where that attempt diverges. The
+   switch buffers flip inside the 2.2 ns edges of the dac bridges, whose
+   breakpoints keep the steps short, and a run with 20 ns bridge edges
+   stopped at 1.29 ms.
+#. The delay cell alone, with VBN from an ideal source swept over 40 values,
+   stopped in 1 of 40 runs. Swapping the switch and starver order, a 2 fF
+   Miller capacitor or a starved restoring inverter each still stopped 0 to 2
+   times in 40.
+#. Fix: CLKD1 and CLKD2 are the starved ramps themselves, each with a 10 fF
+   MIM and no restoring inverter, driven by one inverter on CLK. The first
+   gates of the sequencer restore the edge (in the long benches, the bridge
+   threshold at VDD/2). The cell alone ran 80 of 80 runs, and the whole deck
+   ran 12 conversions at tt, ss_cold and ff_hot. Delays at tt are 0.32 and
+   0.59 µs after CLK's rise and 0.35 and 0.62 µs after its fall, with the
+   starvers made of unit-width fingers so that both edges match.
+#. Cost with ``reltol=1e-4`` and ``chgtol=1e-17`` was about 2000 time points a
+   conversion. The long decks use reltol 1e-3, the default chgtol and a 5 µs
+   step limit: 590 time points a conversion at tt, of which about 450 fall in
+   the first µs after the CLK, CLKD1 and CLKD2 edges.
+#. The full record at tt, 21 fF (``signoff sim signoff/nasic.toml modulator
+   --corner tt --at delta_ff=21``, 2026-12-22) ran through: E(Y)·Cs = 23.0 fF,
+   an error of 2.0 fF, about 20 CPU-minutes on a loaded machine. The two
+   mismatch samples of that point gave 7.4 and 10.0 fF.
+#. The test-mode bench at tt (``signoff sim signoff/nasic.toml testmode
+   --corner tt``) ran two of three samples through, and the third stopped at
+   7.539 ms, at the start of a CLK fall, after 5 µs steps. The same deck with a
+   2, 3 or 10 µs step limit ran past that point. The stop is rare and
+   chaotic, about one in 1,300 conversions over the runs above, so
+   ``benches/long_run.tcl`` reruns a stopped deck with a 4 µs and then a 3 µs
+   step limit and prints which attempt gave the figures. A deck that stops
+   three times fails.
+

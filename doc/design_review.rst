@@ -2,9 +2,12 @@ NASIC design review
 ===================
 
 The plan was read against the specification before design, and every fault
-below was shown with a concrete case. The second group came from a later
-reading of the plan. Where the covering test cannot give a figure yet, the
-row says so and the item is on ``signoff/pending``.
+below was shown with a concrete case. The second group (R2) came from a later
+reading of the plan, and the third (R) from a review of the first landing's
+cells, benches and logs, in which the whole-modulator stop was bisected by
+simulation and the sequencer RTL was run co-simulated. Where the covering test
+cannot give a figure yet, the row says so and the item is on
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -109,3 +112,101 @@ row says so and the item is on ``signoff/pending``.
      - The test-mode bench takes the nominal pair at the corner, capacitance
        over the mismatch scale of each device.
      - testmode bench (no figure yet)
+   * - R-1
+     - The whole-modulator transient stopped at 39 µs. At a clock edge into
+       kit standard cells at 0.55 V, Newton's method drove PSP103 nodes to
+       hundreds of volts, the model returned NaN and every retry started from
+       it.
+     - blocks rows
+     - The long benches run the sequencer as XSPICE digital gates written
+       from the RTL by ``tools/xspice_netlist.tcl``. The kit-cell netlist runs
+       only in the sequencer check. The same NaN stop came back at the
+       clock-gap cell's restoring inverters (design notes), so CLKD1 and
+       CLKD2 are now starved ramps with no restoring inverter.
+     - modulator and testmode benches at every corner
+   * - R-2
+     - The kit-cell sequencer costs about 44 CPU-s a conversion.
+     - blocks CI
+     - As R-1. The budget is 2.5 CPU-s a conversion.
+     - ``make cpu`` and the CPU total that ``.ci/run`` prints (design notes)
+   * - R-3
+     - With the RTL in the loop every summing-node switch opened for 0.4 µs
+       at every CLK edge, INTA and INTB included, so the integrators lost
+       their feedback and Y stuck at one value.
+     - blocks rows
+     - Gaps only at CLK's rise, plus CLK's fall in phase 1 for the plate
+       group and the half-phase switches. Latches hold the previous phase
+       through the first half of each phase, so a switch that is on on both
+       sides of an edge stays closed. Hold and CDS switches never open in
+       mid-phase.
+     - function_tt at 0, 21 and 42 fF
+   * - R-4
+     - At start-up VBN is near 0 V, CLKD1 trailed CLK by 14 µs and the
+       summing-node switches opened during reset.
+     - blocks rows
+     - While RST_N is low every output of the sequencer is forced to its reset
+       level, with the Cs bottom plates at VCM.
+     - modulator bench from power-up (integrator states at 620 µs);
+       startup bench
+   * - R-5
+     - The power row read the modulator bench, which with the sequencer
+       co-simulated leaves out the logic.
+     - blocks rows
+     - The locked row reads its own power bench.
+     - power bench (not built yet, pending)
+   * - R-6
+     - About 6,900 long conversions in CI at 2 to 10 CPU-s each did not fit
+       the CPU budget.
+     - blocks CI
+     - The mismatch row takes the fewest fixed-seed samples that signoff
+       allows (two a corner), and ``.ci/run`` prints its CPU total.
+     - CI's CPU total (design notes)
+   * - R-7
+     - The gap gating ran in zero-delay logic between the delay cells and
+       the switches, and no bridge input carried a load.
+     - blocks rows
+     - Every control net leaves nasic_clkgen through its own transistor
+       buffer, and each bridge input carries the Liberty input capacitance of
+       the kit pins it stands for. Gating in transistor gates was refused
+       for its cost.
+     - modulator; the sequencer check row (not built yet)
+   * - R-8
+     - A late comparator decision could flip the Cs plates after the plate
+       gap, or feed back a stale y.
+     - costs margin
+     - The plate window after the strobe also waits for DONE, which is
+       asserted once the output latch agrees with a StrongARM output.
+     - comparator time to decide at 0.1 mV (not built yet); mean_error at
+       ss_cold
+   * - R-9
+     - NMOS-only switches between a VXB node and a low V1 or V2 leak up to
+       420 pA at ff_hot.
+     - blocks rows at ff_hot
+     - Transmission gates or T-switches wherever a switch meets a summing
+       node, a floating gate or a held state.
+     - leakage bench and mean_error at ff_hot (not built yet)
+   * - R-10
+     - VXB runs from 0.14 to 0.43 V over the corners, so the NMOS COM switch
+       is 42 to 456 kΩ against the 80 kΩ budgeted.
+     - costs margin
+     - Transmission gates on the summing-node switches; the stability bench
+       biased at VXB with the Cint switch in the loop.
+     - stability and settling at every corner (not built yet)
+   * - R-11
+     - Gate tunnelling drains INT1's floating NMOS gate by up to 244 fA.
+     - costs margin
+     - Less NMOS gate area or a larger Ccm, with the gate current printed at
+       every corner.
+     - gate-leakage bench (not built yet); mean_error_mismatch
+   * - R-12
+     - The INT1 amplifier carries about 10 nA at tt, not the 37 nA budgeted.
+     - note
+     - The power and settling figures are taken from the measured current.
+     - settling; power
+   * - R-13
+     - The comparator kicks V2 by 20 to 46 mV as it strobes, an offset of
+       about 26 mV at tt.
+     - costs margin
+     - The kick shown harmless or reduced at every corner.
+     - comparator bench with V2 from INT2's output impedance (not built
+       yet); mean_error at every corner

@@ -11,7 +11,7 @@ The converter is a second-order switched-capacitor delta-sigma modulator. Both i
  test pair   (TM=1) Ctr, Ctx ── TCOM ─┘     ▲ Cs A/B (±y)      bilinear      ▲
                                             │                  C3, C4        │
  IREF, VCM ──► [ BIAS replica loop ] ─ VBN, VXB ──► every amplifier          │
- CLK, RST_N, TM ─► [ SEQ logic ] ─► [ CLKGEN gap delays ] ──────────────────┘
+ CLK, RST_N, TM ─► [ SEQ logic ] ◄─► [ CLKGEN gap ramps, switch buffers ] ──┘
 ```
 
 ## Results
@@ -36,23 +36,28 @@ Scratch runs with ideal control sources in place of the sequencer and clock-gap 
 
 ## Use
 
-The project needs the sign-off command `signoff` (installed on the project's machines), ngspice 45, xschem, Yosys with read_slang, tclsh 8.6 and the IHP SG13G2 PDK under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the pending list.
+The project needs the sign-off command `signoff` (installed on the project's machines), ngspice 45 with its XSPICE code models, xschem, Yosys with read_slang, tclsh 8.6 and the IHP SG13G2 PDK under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make run` | The main job: the modulator at tt and 21 fF, printing E(Y), the error and the power. At present ngspice stops this transient early (doc/design_notes.rst), so it prints the simulator's error instead |
-| `make test` | What CI runs: netlists, synthesis, the tcltest tests and `signoff run` on every configuration in `signoff/` |
+| `make run` | The main job: the modulator at tt and 21 fF (with the mismatch samples of that point), printing E(Y), the error and the core power |
+| `make test` | What CI runs: netlists, both sequencer views, the tcltest tests and `signoff run` on every configuration in `signoff/` |
 
-`make cpu` records CPU seconds and time points of a 10- and a 266-conversion modulator run in `build/cpu/results.txt`. It is a benchmark and takes hours.
+`make cpu` appends the CPU seconds and time points of one 266-conversion modulator run at tt to `build/cpu/results.txt`. `make seq-check` runs the sequencer's kit netlist on transistors beside its event-driven view.
+
+The long benches (modulator, testmode) run the sequencer as XSPICE digital gates inside ngspice, written from the same RTL as the kit netlist, behind bridges into nasic_clkgen's transistor buffers. `benches/long_run.tcl` runs them and reruns a deck with a tighter step limit when ngspice stops on a NaN solution (doc/design_notes.rst).
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `cells/*.sch` | Leaf cells as xschem schematics, netlisted by `make cells` |
-| `cells/nasic.spice` | The top assembly |
-| `rtl/nasic_seq.sv` | The sequencer, synthesised by `make seq` to kit cells |
+| `cells/nasic.spice` | The top assembly: `nasic_core` (every analog block and nasic_clkgen) and `nasic` (the core with the kit-cell sequencer) |
+| `rtl/nasic_seq.sv` | The sequencer |
+| `synth/nasic_seq.tcl`, `synth/nasic_seq_event.tcl` | Yosys scripts for the kit-cell netlist and for the generic gates of the event-driven view |
+| `tools/xspice_netlist.tcl` | Writes the generic gates as ngspice XSPICE digital models with loaded bridges |
 | `benches/*.sp` | One ngspice deck for each bench |
+| `benches/long_run.tcl` | Runs the long decks under signoff, with the step-limit retry |
 | `tools/bitstream.tcl` | sinc² mean, plain mean, least-squares line and INL |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design notes and the design review table |
