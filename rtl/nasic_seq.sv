@@ -290,14 +290,17 @@ module nasic_seq_windows (
   input  logic ph1,
   input  logic phase4_held,
   output logic sum_open,       // closed from CLK's rise to CLKD1's
-  output logic plate_open,     // also closed after CLK's fall in phase 1 until CLKD2 falls and COMP is done
+  output logic plate_open,     // also closed after CLK's fall in a running phase 1 until CLKD2 falls and COMP is done
   output logic first_half,     // CLK and CLKD1 high
   output logic phase1_start,    // from the start of phase 1 until CLKD1 falls
   output logic strobe_window   // CLK and CLKD1 low
 );
 
   assign sum_open      = ~CLK | CLKD1;
-  assign plate_open    = (~CLK | CLKD2) & (CLK | ~ph1 | (~CLKD2 & (DONE | ~run)));
+  // No gap at CLK's fall while idle. A plate output that came on at this
+  // phase's start is held only by the window until the latches open at that
+  // same fall, and the race pulsed EA, CSAL and CSBL off in the kit netlist.
+  assign plate_open    = (~CLK | CLKD2) & (CLK | ~ph1 | ~run | (~CLKD2 & DONE));
   assign first_half    = CLK & CLKD1;
   assign phase1_start   = (CLK & phase4_held) | (~CLK & CLKD1);
   assign strobe_window = ~CLK & ~CLKD1;
