@@ -45,8 +45,8 @@ cpu: all
 	tclsh tools/cpu_run.tcl 266
 
 # SEQUENCER AND CLOCK-GAP CHECK
-# Phase order and gaps of the synthesised sequencer at transistor level. It
-# needs chgtol=1e-17 and takes several CPU-minutes, so CI leaves it out.
+# The kit-cell sequencer on transistors beside its event-driven view. It
+# needs chgtol=1e-17 and about 70 CPU-minutes, so CI leaves it out.
 seq-check: all
 	signoff sim $(CONFIG) seq_check --corner tt
 

@@ -1,412 +1,319 @@
-NASIC sequencer and clock-gap cell, phase sequence and gap check
+NASIC sequencer on kit cells against its event-driven copy, phase order and clock gaps
 .param vdd=0.55 iref_scale=1.0
-.param tclk=78.125u
+.include $ROOT/build/seq/nasic_seq_event.spice
+.csparam vdd_c = {vdd}
 
-* SUPPLY AND BIAS
+* SUPPLIES AND BIAS
 * VBN is made the way the replica makes it, 5 nA into the reference NMOS, so
-* that it follows the corner. A fixed level would move the starving current
-* about fivefold from ss_cold to ff_hot. The 1 pF stands in for the amplifier
+* that the delays follow the corner. The 1 pF stands in for the amplifier
 * gates on the bias line.
-vdd vdd 0 {vdd}
-vdd_seq vdd_seq 0 {vdd}
-vdd_gap vdd_gap 0 {vdd}
-ibn vdd vbnref {5n*iref_scale}
+vdd VDD 0 {vdd}
+vdd_seq VDD_SEQ 0 {vdd}
+vdd_gen VDD_GEN 0 {vdd}
+ibn VDD vbnref {5n*iref_scale}
 xbn vbnref vbnref 0 0 sg13_lv_nmos w=0.15u l=2u ng=1
 cbn vbnref 0 1p
-rbn vbnref vbn 1meg
+rbn vbnref VBN 1meg
 
-* STIMULI
-* CLK rises at 20 us and every 78.125 us after, so a conversion starts at
-* 20 us + 312.5 us * c. Q changes 42 us into each conversion, after the strobe.
-vclk clk_src 0 pulse(0 {vdd} 20u 50n 50n {tclk/2-50n} {tclk})
-rclk clk_src clk 10k
+* CLOCK, RESET, TEST MODE
+* CLK rises at 20 us and every 78.125 us after. Reset ends between edges, so
+* conversion c starts at 645 us + 312.5 us * c. TM rises in conversion 1 and
+* falls in conversion 5, which leaves conversions 0, 1, 4, 5, 8 and 9 running.
+* Each edge is written in quarter steps, which puts time points along it. A
+* step across a whole edge has stopped the kit cells at 0.5 V with "timestep
+* too small".
+vclk clk_src 0 pwl(0 0 12.5n {vdd/4} 25n {vdd/2} 37.5n {3*vdd/4} 50n {vdd} 39.0625u {vdd}
++ 39.075u {3*vdd/4} 39.0875u {vdd/2} 39.1u {vdd/4} 39.1125u 0 78.125u 0) r=0 td=20u
+rclk clk_src CLK 10k
 vrst rst_src 0 pwl(0 0 625u 0 625.05u {vdd})
-rrst rst_src rst_n 10k
-vtm tm_src 0 pwl(0 0 2050u 0 2050.05u {vdd})
-rtm tm_src tm 10k
-vq q_src 0 pwl(0 0 374.5u 0 374.55u {vdd} 999.5u {vdd} 999.55u 0 1624.5u 0 1624.55u {vdd}
-+ 1937u {vdd} 1937.05u 0 2249.5u 0 2249.55u {vdd} 2562u {vdd} 2562.05u 0
-+ 2874.5u 0 2874.55u {vdd} 3187u {vdd} 3187.05u 0)
-rq q_src q 10k
+rrst rst_src RST_N 10k
+vtm tm_src 0 pwl(0 0 1057.5u 0 1057.55u {vdd} 2307.5u {vdd} 2307.55u 0)
+rtm tm_src TM 10k
 
-* DEVICES UNDER TEST
-xseq clk rst_n tm q clkd1 clkd2 coma comb tcoma tcomb hold tcomh topa topb cdsa cdsa_n inta cdsb
-+ cdsb_n intb ph1 ph1_n ph3 ph3_n ph4 p1a p1a_n c3br c4a0s c4a0s_n c4a1s c4a1s_n c4a0t c4a1t c4bp c4bp_n
-+ c4bn c4bn_n strobe csah_n csal csbh_n csbl ea eb ea_n eb_n ta tb ta_n tb_n y vdd_seq 0 nasic_seq
-xgap vdd_gap 0 vbn clk clkd1 clkd2 nasic_clkgen
+* COMPARATOR STAND-IN
+* Q changes 1.5 us after CLK falls in phase 1, after the strobe and before
+* DONE. Both copies see the same DONE, made from the kit copy's STROBE_N. It
+* rises 2 us after the strobe and falls 50 ns after the strobe ends.
+vq q_src 0 pwl(0 0 373.0625u 0 373.1125u {vdd} 998.0625u {vdd} 998.1125u 0
++ 1310.5625u 0 1310.6125u {vdd} 1623.0625u {vdd} 1623.1125u 0 2248.0625u 0 2248.1125u {vdd}
++ 3185.5625u {vdd} 3185.6125u 0 3498.0625u 0 3498.1125u {vdd})
+rq q_src Q 10k
+.model done_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
+.model done_delay d_inverter(rise_delay=2u fall_delay=50n)
+.model done_out dac_bridge(out_low=0 out_high={vdd} t_rise=20n t_fall=20n)
+a_strobe [SEQ_STROBE_N] [strobe_n_digital] done_in
+a_done strobe_n_digital done_digital done_delay
+a_done_out [done_digital] [DONE] done_out
+
+* CLOCK GAPS AND SWITCH BUFFERS
+xclkgen VDD_GEN 0 VBN CLK CLKD1 CLKD2
++ SEQ_COMA_N SEQ_COMB_N SEQ_TCOMA_N SEQ_TCOMB_N SEQ_HOLD_N SEQ_TCOMH_N SEQ_CDSA_N SEQ_INTA_N
++ SEQ_CDSB_N SEQ_INTB_N SEQ_TOPA_N SEQ_PH4_N SEQ_PH1_N SEQ_PH3_N SEQ_C4A0S_N SEQ_C4A1S_N
++ SEQ_C4A0T_N SEQ_C4A1T_N SEQ_P1A_N SEQ_C4BP_N SEQ_C4BN_N SEQ_C3BR_N SEQ_STROBE_N
++ SEQ_CSAH SEQ_CSAL_N SEQ_CSBH SEQ_CSBL_N SEQ_EA_N SEQ_EB_N SEQ_TA_N SEQ_TB_N SEQ_Y_N
++ COMA COMB TCOMA TCOMB HOLD TCOMH CDSA CDSA_N INTA CDSB CDSB_N INTB TOPA PH4 PH1 PH1_N
++ PH3 PH3_N C4A0S C4A0S_N C4A1S C4A1S_N C4A0T C4A1T P1A P1A_N C4BP C4BP_N C4BN C4BN_N
++ C3BR STROBE CSAH_N CSAL CSBH_N CSBL EA EA_N EB EB_N TA TA_N TB TB_N Y nasic_clkgen
+
+* SEQUENCER ON KIT CELLS
+xseq CLK RST_N TM Q DONE CLKD1 CLKD2
++ SEQ_COMA_N SEQ_COMB_N SEQ_TCOMA_N SEQ_TCOMB_N SEQ_HOLD_N SEQ_TCOMH_N SEQ_CDSA_N SEQ_INTA_N
++ SEQ_CDSB_N SEQ_INTB_N SEQ_TOPA_N SEQ_PH4_N SEQ_PH1_N SEQ_PH3_N SEQ_C4A0S_N SEQ_C4A1S_N
++ SEQ_C4A0T_N SEQ_C4A1T_N SEQ_P1A_N SEQ_C4BP_N SEQ_C4BN_N SEQ_C3BR_N SEQ_STROBE_N
++ SEQ_CSAH SEQ_CSAL_N SEQ_CSBH SEQ_CSBL_N SEQ_EA_N SEQ_EB_N SEQ_TA_N SEQ_TB_N SEQ_Y_N
++ VDD_SEQ 0 nasic_seq
+
+* EVENT-DRIVEN SEQUENCER
+xevent CLK RST_N TM Q DONE CLKD1 CLKD2
++ EV_COMA_N EV_COMB_N EV_TCOMA_N EV_TCOMB_N EV_HOLD_N EV_TCOMH_N EV_CDSA_N EV_INTA_N
++ EV_CDSB_N EV_INTB_N EV_TOPA_N EV_PH4_N EV_PH1_N EV_PH3_N EV_C4A0S_N EV_C4A1S_N
++ EV_C4A0T_N EV_C4A1T_N EV_P1A_N EV_C4BP_N EV_C4BN_N EV_C3BR_N EV_STROBE_N
++ EV_CSAH EV_CSAL_N EV_CSBH EV_CSBL_N EV_EA_N EV_EB_N EV_TA_N EV_TB_N EV_Y_N
++ VDD 0 nasic_seq_event
 
 * LOADS
-* Estimated switch gate and wire load on every output.
-cl1 coma 0 5f
-cl2 comb 0 5f
-cl3 tcoma 0 5f
-cl4 tcomb 0 5f
-cl5 hold 0 5f
-cl6 tcomh 0 5f
-cl7 topa 0 5f
-cl8 topb 0 5f
-cl9 cdsa 0 5f
-cl10 cdsa_n 0 5f
-cl11 inta 0 5f
-cl12 cdsb 0 5f
-cl13 cdsb_n 0 5f
-cl14 intb 0 5f
-cl15 ph1 0 5f
-cl16 ph1_n 0 5f
-cl17 ph3 0 5f
-cl18 ph3_n 0 5f
-cl19 ph4 0 5f
-cl20 p1a 0 5f
-cl21 p1a_n 0 5f
-cl22 c3br 0 5f
-cl23 c4a0s 0 5f
-cl24 c4a0s_n 0 5f
-cl25 c4a1s 0 5f
-cl26 c4a1s_n 0 5f
-cl27 c4a0t 0 5f
-cl28 c4a1t 0 5f
-cl29 c4bp 0 5f
-cl30 c4bp_n 0 5f
-cl31 c4bn 0 5f
-cl32 c4bn_n 0 5f
-cl33 strobe 0 5f
-cl34 csah_n 0 5f
-cl35 csal 0 5f
-cl36 csbh_n 0 5f
-cl37 csbl 0 5f
-cl38 ea 0 5f
-cl39 eb 0 5f
-cl40 ea_n 0 5f
-cl41 eb_n 0 5f
-cl42 ta 0 5f
-cl43 tb 0 5f
-cl44 ta_n 0 5f
-cl45 tb_n 0 5f
-cl46 y 0 5f
+* 5 fF of switch gate and wire on every buffered net. The event copy's
+* outputs carry 1 fF, an estimate of one buffer input.
+cl_coma COMA 0 5f
+cl_comb COMB 0 5f
+cl_tcoma TCOMA 0 5f
+cl_tcomb TCOMB 0 5f
+cl_hold HOLD 0 5f
+cl_tcomh TCOMH 0 5f
+cl_cdsa CDSA 0 5f
+cl_cdsa_n CDSA_N 0 5f
+cl_inta INTA 0 5f
+cl_cdsb CDSB 0 5f
+cl_cdsb_n CDSB_N 0 5f
+cl_intb INTB 0 5f
+cl_topa TOPA 0 5f
+cl_ph4 PH4 0 5f
+cl_ph1 PH1 0 5f
+cl_ph1_n PH1_N 0 5f
+cl_ph3 PH3 0 5f
+cl_ph3_n PH3_N 0 5f
+cl_c4a0s C4A0S 0 5f
+cl_c4a0s_n C4A0S_N 0 5f
+cl_c4a1s C4A1S 0 5f
+cl_c4a1s_n C4A1S_N 0 5f
+cl_c4a0t C4A0T 0 5f
+cl_c4a1t C4A1T 0 5f
+cl_p1a P1A 0 5f
+cl_p1a_n P1A_N 0 5f
+cl_c4bp C4BP 0 5f
+cl_c4bp_n C4BP_N 0 5f
+cl_c4bn C4BN 0 5f
+cl_c4bn_n C4BN_N 0 5f
+cl_c3br C3BR 0 5f
+cl_strobe STROBE 0 5f
+cl_csah_n CSAH_N 0 5f
+cl_csal CSAL 0 5f
+cl_csbh_n CSBH_N 0 5f
+cl_csbl CSBL 0 5f
+cl_ea EA 0 5f
+cl_ea_n EA_N 0 5f
+cl_eb EB 0 5f
+cl_eb_n EB_N 0 5f
+cl_ta TA 0 5f
+cl_ta_n TA_N 0 5f
+cl_tb TB 0 5f
+cl_tb_n TB_N 0 5f
+cl_y Y 0 5f
+cl_ev_coma_n EV_COMA_N 0 1f
+cl_ev_comb_n EV_COMB_N 0 1f
+cl_ev_tcoma_n EV_TCOMA_N 0 1f
+cl_ev_tcomb_n EV_TCOMB_N 0 1f
+cl_ev_hold_n EV_HOLD_N 0 1f
+cl_ev_tcomh_n EV_TCOMH_N 0 1f
+cl_ev_cdsa_n EV_CDSA_N 0 1f
+cl_ev_inta_n EV_INTA_N 0 1f
+cl_ev_cdsb_n EV_CDSB_N 0 1f
+cl_ev_intb_n EV_INTB_N 0 1f
+cl_ev_topa_n EV_TOPA_N 0 1f
+cl_ev_ph4_n EV_PH4_N 0 1f
+cl_ev_ph1_n EV_PH1_N 0 1f
+cl_ev_ph3_n EV_PH3_N 0 1f
+cl_ev_c4a0s_n EV_C4A0S_N 0 1f
+cl_ev_c4a1s_n EV_C4A1S_N 0 1f
+cl_ev_c4a0t_n EV_C4A0T_N 0 1f
+cl_ev_c4a1t_n EV_C4A1T_N 0 1f
+cl_ev_p1a_n EV_P1A_N 0 1f
+cl_ev_c4bp_n EV_C4BP_N 0 1f
+cl_ev_c4bn_n EV_C4BN_N 0 1f
+cl_ev_c3br_n EV_C3BR_N 0 1f
+cl_ev_strobe_n EV_STROBE_N 0 1f
+cl_ev_csah EV_CSAH 0 1f
+cl_ev_csal_n EV_CSAL_N 0 1f
+cl_ev_csbh EV_CSBH 0 1f
+cl_ev_csbl_n EV_CSBL_N 0 1f
+cl_ev_ea_n EV_EA_N 0 1f
+cl_ev_eb_n EV_EB_N 0 1f
+cl_ev_ta_n EV_TA_N 0 1f
+cl_ev_tb_n EV_TB_N 0 1f
+cl_ev_y_n EV_Y_N 0 1f
 
 * The logic at 0.5 V moves charges of a few fC, below the 10 fC default chgtol,
 * so the step control would skip gate transitions and let flops race through.
-* Gear with reltol=1e-4 avoids the step failures that the kit models give at
-* CLK edges.
-.options method=gear reltol=1e-4 chgtol=1e-17
+.options chgtol=1e-17
 
 .control
-save v(vdd) i(vdd_seq) i(vdd_gap) v(clk) v(clkd1) v(clkd2) coma comb tcoma tcomb hold tcomh topa topb cdsa
-+ cdsa_n inta cdsb cdsb_n intb ph1 ph1_n ph3 ph3_n ph4 p1a p1a_n c3br c4a0s c4a0s_n c4a1s c4a1s_n c4a0t c4a1t
-+ c4bp c4bp_n c4bn c4bn_n strobe csah_n csal csbh_n csbl ea eb ea_n eb_n ta tb ta_n tb_n y
-tran 1u 3460u
+* XSPICE lowers trtol to 1 for the whole circuit, which costs time points.
+set xtrtol=7
+save CLK CLKD1 CLKD2 DONE i(vdd_seq) i(vdd_gen)
++ SEQ_COMA_N SEQ_COMB_N SEQ_TCOMA_N SEQ_TCOMB_N SEQ_HOLD_N SEQ_TCOMH_N SEQ_CDSA_N SEQ_INTA_N
++ SEQ_CDSB_N SEQ_INTB_N SEQ_TOPA_N SEQ_PH4_N SEQ_PH1_N SEQ_PH3_N SEQ_C4A0S_N SEQ_C4A1S_N
++ SEQ_C4A0T_N SEQ_C4A1T_N SEQ_P1A_N SEQ_C4BP_N SEQ_C4BN_N SEQ_C3BR_N SEQ_STROBE_N
++ SEQ_CSAH SEQ_CSAL_N SEQ_CSBH SEQ_CSBL_N SEQ_EA_N SEQ_EB_N SEQ_TA_N SEQ_TB_N SEQ_Y_N
++ EV_COMA_N EV_COMB_N EV_TCOMA_N EV_TCOMB_N EV_HOLD_N EV_TCOMH_N EV_CDSA_N EV_INTA_N
++ EV_CDSB_N EV_INTB_N EV_TOPA_N EV_PH4_N EV_PH1_N EV_PH3_N EV_C4A0S_N EV_C4A1S_N
++ EV_C4A0T_N EV_C4A1T_N EV_P1A_N EV_C4BP_N EV_C4BN_N EV_C3BR_N EV_STROBE_N
++ EV_CSAH EV_CSAL_N EV_CSBH EV_CSBL_N EV_EA_N EV_EB_N EV_TA_N EV_TB_N EV_Y_N
++ COMA COMB TCOMA TCOMB HOLD TCOMH CDSA CDSA_N INTA CDSB CDSB_N INTB TOPA PH4 PH1 PH1_N
++ PH3 PH3_N C4A0S C4A0S_N C4A1S C4A1S_N C4A0T C4A1T P1A P1A_N C4BP C4BP_N C4BN C4BN_N
++ C3BR STROBE CSAH_N CSAL CSBH_N CSBL EA EA_N EB EB_N TA TA_N TB TB_N
+tran 1u 3770u
+rusage time
 
 * SETTINGS
-* An output is on above 0.8 VDD and off below 0.2 VDD when sampled. In the
-* gaps it counts as on above 0.25 VDD.
-let vsup = v(vdd)[0]
+* Edge e is the (e+1)th CLK crossing, rising for even e. The outputs are
+* sampled at three times after it: halfway from CLK to CLKD1, halfway from
+* CLKD1 to CLKD2, and 20 us after CLK. Every buffered switch net is searched
+* for crossings of 25 % and 75 % of VDD from 0.1 us before CLK to 10 us after.
+let vsup = vdd_c
 let half = vsup/2
-let low = 0.2*vsup
-let high = 0.8*vsup
-let on = 0.25*vsup
 let points = length(time)
-let edges = 89
-
-* Q per conversion, and C4 parity per conversion (1 in reset, forced to 0
-* when TM changes at the start of conversion 7)
-compose qpattern values 0 1 1 0 0 1 0 1 0 1 0
-compose parpattern values 1 1 0 1 0 1 0 0 1 0 1
-
-* _N outputs are off when high
-foreach out coma comb tcoma tcomb hold tcomh topa topb cdsa inta cdsb intb ph1 ph3 ph4 p1a c3br c4a0s c4a1s c4a0t c4a1t c4bp c4bn strobe csal csbl ea eb ta tb
-  let pol_$out = 1
-end
-foreach out cdsa_n cdsb_n ph1_n ph3_n p1a_n c4a0s_n c4a1s_n c4bp_n c4bn_n csah_n csbh_n ea_n eb_n ta_n tb_n
-  let pol_$out = -1
-end
-
+let edges = 96
 let delay1_min = 1
 let delay1_max = 0
 let delay2_min = 1
 let delay2_max = 0
-let sum_gap_min = 1
-let sum_gap_max = 0
-let plate_gap_min = 1
-let plate_gap_max = 0
-let close_max = 0
-let mismatches = 0
-let violations = 0
-let missing = 0
+let samples = 0
+let crossings = 0
+shell rm -f samples.txt crossings.txt
 
 * EDGE LOOP
-* Each CLK crossing n ends half-phase n-2. Every output is sampled just
-* before the crossing and must match the sequence. After the crossing an
-* output that was on must turn off once and stay off until CLKD1 (CLKD2 for
-* the plate group) crosses, and an output that was off must stay off. The
-* gap at the outputs runs from the last output turning off to the first one
-* turning on.
-let n = 1
-while n le edges
-  let t_edge = -1
-  let d1 = -1
-  let d2 = -1
-  meas tran t_edge when v(clk)=$&half cross=$&n
-  meas tran d1 trig v(clk) val=$&half cross=$&n targ v(clkd1) val=$&half cross=$&n
-  meas tran d2 trig v(clk) val=$&half cross=$&n targ v(clkd2) val=$&half cross=$&n
-  if (t_edge lt 0) or (d1 le 0) or (d2 le 0)
-    let missing = missing + 1
-    echo no crossing found for edge $&n
-  else
-    if d1 lt delay1_min
-      let delay1_min = d1
-    end
-    if d1 gt delay1_max
-      let delay1_max = d1
-    end
-    if d2 lt delay2_min
-      let delay2_min = d2
-    end
-    if d2 gt delay2_max
-      let delay2_max = d2
-    end
+let e = 0
+while e lt edges
+  let n = e + 1
+  let t_clk = -1
+  let t_clkd1 = -1
+  let t_clkd2 = -1
+  meas tran t_clk when v(CLK)=$&half cross=$&n
+  meas tran t_clkd1 when v(CLKD1)=$&half cross=$&n
+  meas tran t_clkd2 when v(CLKD2)=$&half cross=$&n
+  if (t_clk le 0) or (t_clkd1 le t_clk) or (t_clkd2 le t_clkd1)
+    echo "edge $&e has its CLK, CLKD1 and CLKD2 crossings out of order"
+    echo edges_in_order = 0
+    quit 1
+  end
+  let delay1 = t_clkd1 - t_clk
+  let delay2 = t_clkd2 - t_clk
+  let delay1_min = delay1_min*(delay1_min le delay1) + delay1*(delay1 lt delay1_min)
+  let delay1_max = delay1_max*(delay1_max ge delay1) + delay1*(delay1 gt delay1_max)
+  let delay2_min = delay2_min*(delay2_min le delay2) + delay2*(delay2 lt delay2_min)
+  let delay2_max = delay2_max*(delay2_max ge delay2) + delay2*(delay2 gt delay2_max)
+  set edge = rise
+  if e - 2*floor(e/2) gt 0.5
+    set edge = fall
+  end
 
-    let i_edge = floor(mean(time lt t_edge)*points + 0.5)
-    let i_gap1 = floor(mean(time lt t_edge + d1)*points + 0.5)
-    let i_gap2 = floor(mean(time lt t_edge + d2)*points + 0.5)
-    let i_next = floor(mean(time lt t_edge + 38u)*points + 0.5)
-    if i_next ge points
-      let i_next = points - 1
+  * SAMPLES
+  let t_sample = vector(3)
+  let t_sample[0] = t_clk + delay1/2
+  let t_sample[1] = t_clkd1 + (t_clkd2 - t_clkd1)/2
+  let t_sample[2] = t_clk + 20u
+  let m = 0
+  foreach kind after_clk after_clkd1 settled
+    let t_at = t_sample[m]
+    let i = floor(mean(time lt t_at)*points + 0.5)
+    let t_us = t_at*1e6
+    foreach net COMA_N COMB_N TCOMA_N TCOMB_N HOLD_N TCOMH_N CDSA_N INTA_N CDSB_N INTB_N TOPA_N PH4_N PH1_N PH3_N C4A0S_N C4A1S_N C4A0T_N C4A1T_N P1A_N C4BP_N C4BN_N C3BR_N STROBE_N CSAH CSAL_N CSBH CSBL_N EA_N EB_N TA_N TB_N Y_N
+      let kit = v(SEQ_$net)[i]
+      let event = v(EV_$net)[i]
+      echo "$&e $edge $kind $&t_us $net $&kit $&event" >> samples.txt
+      let samples = samples + 1
     end
+    let m = m + 1
+  end
 
-    * EXPECTED LEVELS
-    let k = n - 2
-    let conv = floor(k/8)
-    let slot = k - 8*conv
-    let phase = floor(slot/2) + 1
-    let second = slot - 2*floor(slot/2)
-    if conv lt 0
-      let conv = 0
+  * CROSSINGS
+  * A net that crosses both levels once, in the same direction, gives an up
+  * or down line, and one that crosses both twice gives two lines. Times are
+  * in ns after the CLK crossing, since echo keeps six digits. Anything else
+  * in the window is a glitch.
+  let ia = floor(mean(time lt t_clk - 0.1u)*points + 0.5)
+  let ib = floor(mean(time lt t_clk + 10u)*points + 0.5) - 1
+  let tw = time[ia,ib]
+  let width = ib - ia + 1
+  let slot = vector(width)
+  foreach net COMA COMB TCOMA TCOMB HOLD TCOMH CDSA CDSA_N INTA CDSB CDSB_N INTB TOPA PH4 PH1 PH1_N PH3 PH3_N C4A0S C4A0S_N C4A1S C4A1S_N C4A0T C4A1T P1A P1A_N C4BP C4BP_N C4BN C4BN_N C3BR STROBE CSAH_N CSAL CSBH_N CSBL EA EA_N EB EB_N TA TA_N TB TB_N
+    let w = v($net)[ia,ib]
+    let changes = vector(2)
+    let start = vector(2)
+    let first = vector(2)
+    let second = vector(2)
+    let m = 0
+    while m lt 2
+      let level = (0.25 + 0.5*m)*vsup
+      let above = w gt level
+      let start[m] = above[0]
+      let changes[m] = floor(mean(abs(above[1,width-1] - above[0,width-2]))*(width - 1) + 0.5)
+      if (changes[m] eq 1) or (changes[m] eq 2)
+        let k = vecmin(slot + width*(above eq above[0]))
+        let first[m] = (tw[k-1] + (level - w[k-1])*(tw[k] - tw[k-1])/(w[k] - w[k-1]) - t_clk)*1e9
+      end
+      if changes[m] eq 2
+        let k = vecmax(slot*(above ne above[0])) + 1
+        let second[m] = (tw[k-1] + (level - w[k-1])*(tw[k] - tw[k-1])/(w[k] - w[k-1]) - t_clk)*1e9
+      end
+      let m = m + 1
     end
-    let run = (conv ge 2)*(conv le 6) + (conv ge 9)
-    let tmq = conv ge 7
-    let par = parpattern[conv]
-    let q_now = qpattern[conv]
-    let y_now = qpattern[conv]*(conv ge 2)
-    if (phase eq 1) and (second eq 0) and (conv ge 1)
-      let q_now = qpattern[conv-1]
-    end
-    if phase eq 1
-      let y_now = 0
-      if conv ge 3
-        let y_now = qpattern[conv-1]
+    if (changes[0] ne 0) or (changes[1] ne 0)
+      set way = up
+      set back = down
+      if start[0] gt 0.5
+        set way = down
+        set back = up
       end
-    end
-    * the counter rests in phase 4 during reset
-    let decoded = phase
-    if conv lt 2
-      let decoded = 4
-    end
-    let p1 = decoded eq 1
-    let p2 = decoded eq 2
-    let p3 = decoded eq 3
-    let p4 = decoded eq 4
-
-    let e_coma = run*(1-tmq)*(p1+p2)
-    let e_comb = run*(1-tmq)*(p3+p4)
-    let e_tcoma = run*tmq*(p1+p2)
-    let e_tcomb = run*tmq*(p3+p4)
-    let e_hold = 1-run
-    let e_tcomh = 1-run*tmq
-    let e_topa = run*p2
-    let e_topb = run*p4
-    let e_cdsa = 1-run*(1-p4)
-    let e_cdsa_n = 1-e_cdsa
-    let e_inta = run*(1-p4)
-    let e_cdsb = 1-run*(1-p2)
-    let e_cdsb_n = 1-e_cdsb
-    let e_intb = run*(1-p2)
-    let e_ph1 = run*p1
-    let e_ph1_n = 1-e_ph1
-    let e_ph3 = run*p3
-    let e_ph3_n = 1-e_ph3
-    let e_ph4 = run*p4
-    let e_p1a = run*p1*(1-second)
-    let e_p1a_n = 1-e_p1a
-    let e_c3br = 1-e_p1a
-    let e_c4a0s = run*p3*par
-    let e_c4a0s_n = 1-e_c4a0s
-    let e_c4a1s = run*p3*(1-par)
-    let e_c4a1s_n = 1-e_c4a1s
-    let e_c4a0t = run*p4*(1-par)
-    let e_c4a1t = run*p4*par
-    let e_c4bp = e_p1a*par
-    let e_c4bp_n = 1-e_c4bp
-    let e_c4bn = e_p1a*(1-par)
-    let e_c4bn_n = 1-e_c4bn
-    let e_strobe = run*p1*second
-    let select_a = p1*second
-    let level_a = select_a*q_now + (1-select_a)*(1-q_now)
-    let select_b = p4 + p1*(1-second)
-    let level_b = select_b*q_now + (1-select_b)*(1-q_now)
-    let e_csah_n = 1-run*level_a
-    let e_csal = run*(1-level_a)
-    let e_csbh_n = 1-run*level_b
-    let e_csbl = run*(1-level_b)
-    let e_ea = (1-tmq)*(1-run*(p2+p3))
-    let e_eb = (1-tmq)*run*(p2+p3)
-    let e_ea_n = 1-e_ea
-    let e_eb_n = 1-e_eb
-    let e_ta = 1-tmq*run*(p2+p3)
-    let e_tb = tmq*run*(p2+p3)
-    let e_ta_n = 1-e_ta
-    let e_tb_n = 1-e_tb
-    let e_y = y_now
-
-    * SEQUENCE
-    if n ge 2
-      foreach out coma comb tcoma tcomb hold tcomh topa topb cdsa cdsa_n inta cdsb cdsb_n intb ph1 ph1_n ph3 ph3_n ph4 p1a p1a_n c3br c4a0s c4a0s_n c4a1s c4a1s_n c4a0t c4a1t c4bp c4bp_n c4bn c4bn_n strobe csah_n csal csbh_n csbl ea eb ea_n eb_n ta tb ta_n tb_n y
-        let sample = v($out)[i_edge-1]
-        let expect = e_$out
-        if ((expect gt 0.5) and (sample lt high)) or ((expect lt 0.5) and (sample gt low))
-          let mismatches = mismatches + 1
-          echo mismatch: $out is $&sample V before edge $&n, expected $&expect
-        end
+      let low_ns = first[0]
+      let high_ns = first[1]
+      if (changes[0] ne changes[1]) or (start[0] ne start[1]) or (changes[0] gt 2)
+        set way = glitch
+        let low_ns = 0
+        let high_ns = 0
       end
-    end
-
-    * GAPS
-    let i_gap = i_gap1
-    let last_off = -1
-    let first_on = 1
-    foreach out coma comb tcoma tcomb hold tcomh topa topb cdsa cdsa_n inta cdsb cdsb_n intb ph1 ph1_n ph3 ph3_n ph4 p1a p1a_n c3br c4a0s c4a0s_n c4a1s c4a1s_n c4a0t c4a1t c4bp c4bp_n c4bn c4bn_n strobe
-      let pol = pol_$out
-      let w = (pol gt 0)*v($out)[i_edge-1,i_next] + (pol lt 0)*(vsup - v($out)[i_edge-1,i_next])
-      let a = i_gap - i_edge
-      let count = floor(mean(w[1,a] gt on)*a + 0.5)
-      if w[0] gt on
-        if time[i_edge+count] gt last_off
-          let last_off = time[i_edge+count]
-        end
-      end
-      if w[0] le on
-        let count = 0
-      end
-      if count lt a
-        if vecmax(w[count+1,a]) gt on
-          let violations = violations + 1
-          echo gap: $out is on in the gap after edge $&n
-        end
-      else
-        let violations = violations + 1
-        echo gap: $out did not turn off in the gap after edge $&n
-      end
-      if w[i_next-i_edge+1] gt on
-        let b = i_next - i_gap + 1
-        let count = floor(mean(w[a+1,i_next-i_edge+1] lt on)*b + 0.5)
-        if time[i_gap+count] lt first_on
-          let first_on = time[i_gap+count]
-        end
-      end
-    end
-    if (last_off gt 0) and (first_on lt 1)
-      if (last_off - t_edge) gt close_max
-        let close_max = last_off - t_edge
-      end
-      if (first_on - last_off) lt sum_gap_min
-        let sum_gap_min = first_on - last_off
-      end
-      if (first_on - last_off) gt sum_gap_max
-        let sum_gap_max = first_on - last_off
-      end
-    end
-
-    let i_gap = i_gap2
-    let last_off = -1
-    let first_on = 1
-    foreach out csah_n csal csbh_n csbl ea eb ea_n eb_n ta tb ta_n tb_n
-      let pol = pol_$out
-      let w = (pol gt 0)*v($out)[i_edge-1,i_next] + (pol lt 0)*(vsup - v($out)[i_edge-1,i_next])
-      let a = i_gap - i_edge
-      let count = floor(mean(w[1,a] gt on)*a + 0.5)
-      if w[0] gt on
-        if time[i_edge+count] gt last_off
-          let last_off = time[i_edge+count]
-        end
-      end
-      if w[0] le on
-        let count = 0
-      end
-      if count lt a
-        if vecmax(w[count+1,a]) gt on
-          let violations = violations + 1
-          echo gap: $out is on in the plate gap after edge $&n
-        end
-      else
-        let violations = violations + 1
-        echo gap: $out did not turn off in the plate gap after edge $&n
-      end
-      if w[i_next-i_edge+1] gt on
-        let b = i_next - i_gap + 1
-        let count = floor(mean(w[a+1,i_next-i_edge+1] lt on)*b + 0.5)
-        if time[i_gap+count] lt first_on
-          let first_on = time[i_gap+count]
-        end
-      end
-    end
-    if (last_off gt 0) and (first_on lt 1)
-      if (last_off - t_edge) gt close_max
-        let close_max = last_off - t_edge
-      end
-      if (first_on - last_off) lt plate_gap_min
-        let plate_gap_min = first_on - last_off
-      end
-      if (first_on - last_off) gt plate_gap_max
-        let plate_gap_max = first_on - last_off
+      echo "$&e $edge $net $way $&low_ns $&high_ns" >> crossings.txt
+      let crossings = crossings + 1
+      if (changes[0] eq 2) and (changes[1] eq 2) and (start[0] eq start[1])
+        let low_ns = second[0]
+        let high_ns = second[1]
+        echo "$&e $edge $net $back $&low_ns $&high_ns" >> crossings.txt
+        let crossings = crossings + 1
       end
     end
   end
-  let n = n + 1
+  let e = e + 1
 end
 
 * FIGURES
-* Power over conversions 3 to 6, which run in normal mode, and leakage
-* between two edges of conversion 3
-meas tran seq_current avg i(vdd_seq) from=957.5u to=2207.5u
-meas tran gap_current avg i(vdd_gap) from=957.5u to=2207.5u
+* Supply power over conversions 8 and 9, which run in normal mode
+meas tran seq_current avg i(vdd_seq) from=3145u to=3770u
+meas tran gen_current avg i(vdd_gen) from=3145u to=3770u
 let seq_power_nw = -seq_current*vsup*1e9
-meas tran seq_leak avg i(vdd_seq) from=1010u to=1030u
-let seq_leakage_nw = -seq_leak*vsup*1e9
-let clkgen_power_nw = -gap_current*vsup*1e9
-let delay1_min_ns = delay1_min*1e9
-let delay1_max_ns = delay1_max*1e9
-let delay2_min_ns = delay2_min*1e9
-let delay2_max_ns = delay2_max*1e9
-let close_max_ns = close_max*1e9
-let sum_gap_min_ns = sum_gap_min*1e9
-let sum_gap_max_ns = sum_gap_max*1e9
-let plate_gap_min_ns = plate_gap_min*1e9
-let plate_gap_max_ns = plate_gap_max*1e9
-let gap_min_ns = sum_gap_min_ns
-if plate_gap_min_ns lt gap_min_ns
-  let gap_min_ns = plate_gap_min_ns
-end
-let gap_max_ns = sum_gap_max_ns
-if plate_gap_max_ns gt gap_max_ns
-  let gap_max_ns = plate_gap_max_ns
-end
-let functional = (mismatches eq 0)*(violations eq 0)*(missing eq 0)
-echo clkd1_delay_min_ns = $&delay1_min_ns
-echo clkd1_delay_max_ns = $&delay1_max_ns
-echo clkd2_delay_min_ns = $&delay2_min_ns
-echo clkd2_delay_max_ns = $&delay2_max_ns
-echo close_max_ns = $&close_max_ns
-echo sum_gap_min_ns = $&sum_gap_min_ns
-echo sum_gap_max_ns = $&sum_gap_max_ns
-echo plate_gap_min_ns = $&plate_gap_min_ns
-echo plate_gap_max_ns = $&plate_gap_max_ns
-echo gap_min_ns = $&gap_min_ns
-echo gap_max_ns = $&gap_max_ns
-echo sequence_mismatches = $&mismatches
-echo gap_violations = $&violations
-echo missing_edges = $&missing
-echo seq_power_nw = $&seq_power_nw
-echo seq_leakage_nw = $&seq_leakage_nw
-echo clkgen_power_nw = $&clkgen_power_nw
-echo functional = $&functional
+let clkgen_power_nw = -gen_current*vsup*1e9
+let clkd1_delay_min_ns = delay1_min*1e9
+let clkd1_delay_max_ns = delay1_max*1e9
+let clkd2_delay_min_ns = delay2_min*1e9
+let clkd2_delay_max_ns = delay2_max*1e9
+echo "supply_v = $&vsup"
+echo "edges_in_order = $&edges"
+echo "sample_lines = $&samples"
+echo "crossing_lines = $&crossings"
+echo "clkd1_delay_min_ns = $&clkd1_delay_min_ns"
+echo "clkd1_delay_max_ns = $&clkd1_delay_max_ns"
+echo "clkd2_delay_min_ns = $&clkd2_delay_min_ns"
+echo "clkd2_delay_max_ns = $&clkd2_delay_max_ns"
+echo "seq_power_nw = $&seq_power_nw"
+echo "clkgen_power_nw = $&clkgen_power_nw"
 .endc
 .end
