@@ -155,9 +155,24 @@ Failures and fixes:
   StrongARM nodes. Both nodes fall together before one recovers, so that
   NAND fires before the decision. DONE is an AOI22 of SP with Q and SN with QB
   and an inverter, so it is asserted only once the output latch agrees.
-* Open: the sequencer's own power and its gap widths with the kit gates'
-  delays are figures of the sequencer check and the power bench, which are
-  not built for this version yet.
+* Failure: the sequencer check (``benches/seq_check.sp``, kit netlist on
+  transistors beside the XSPICE view, 12 conversions through reset, a TM
+  change and back) found pulses on EA, CSAL and CSBL at CLK's fall in phase 1
+  of the first idle conversion after a TM change: EA dipped to 0.30 V at tt
+  and the plate drivers went off for 0.3 ns at ff_hot. An output that came on
+  at that phase's start was held only by the plate window, which closed at
+  the same fall at which the latches opened. Fix: no plate gap at CLK's fall
+  while idle. The XSPICE view showed no pulse, and the fix was checked in the
+  scratch Icarus bench only, since a corner of the sequencer check costs
+  about 70 CPU-minutes.
+* Sequencer check figures, from runs with a stand-in nasic_clkgen (the first
+  delay cell and plain inverters for the buffers, before the fix above): 0 of
+  9216 samples differing and the phases in order at tt, ss_cold and ff_hot,
+  sum-side gaps of 297 to 486 ns and plate-side gaps of 635 to 739 ns, 4300
+  to 4700 CPU-s a corner. The sequencer drew 7.9, 2.4 and 87 nW at tt,
+  ss_cold and ff_hot, and the stand-in clock-gap cell 3.9, 2.5 and 15.8 nW.
+  These are not rows; the check becomes rows at every corner with the power
+  bench.
 
 Benches
 -------
