@@ -21,11 +21,12 @@ rinn inn_src INN 1meg
 cinn INN 0 200f
 
 * DUT
-xdut VDD 0 INP INN STROBE Q QB DONE nasic_comp
+xdut VDD 0 INP INN STROBE Q QB SP SN nasic_comp
 cq Q 0 5f
 cqb QB 0 5f
-* DONE drives about three kit gate inputs of the sequencer.
-cdone DONE 0 8f
+* SP and SN each drive a few kit gate inputs of the sequencer.
+csp SP 0 5f
+csn SN 0 5f
 
 * OPTIONS
 * The latch nodes hold a few fC, far below the default charge tolerance, so the time step

@@ -309,7 +309,7 @@ proc phase_order {samples supply} {
 # on above 25 % of the supply, one closed by a low gate below 75 %. A switch
 # may turn off and on again, as the plate switches do when their level holds,
 # but one that turns on and off again is a glitch. The plate gap after a
-# falling edge is the one after the strobe, which ends on DONE.
+# falling edge is the one after the strobe, which ends when the comparator is done.
 proc gaps {crossings} {
     set groups [dict create]
     dict for {group nets} $::switch_groups {

@@ -31,19 +31,23 @@ vtm tm_src 0 pwl(0 0 1057.5u 0 1057.55u {vdd} 2307.5u {vdd} 2307.55u 0)
 rtm tm_src TM 10k
 
 * COMPARATOR STAND-IN
-* Q changes 1.5 us after CLK falls in phase 1, after the strobe and before
-* DONE. Both copies see the same DONE, made from the kit copy's STROBE_N. It
-* rises 2 us after the strobe and falls 50 ns after the strobe ends.
+* Q changes 1.5 us after CLK falls in phase 1, after the strobe. Both copies
+* see the same SP and SN, made from the kit copy's STROBE_N: the one that
+* agrees with Q rises 2 us after the strobe, and both fall 50 ns after the
+* strobe ends.
 vq q_src 0 pwl(0 0 373.0625u 0 373.1125u {vdd} 998.0625u {vdd} 998.1125u 0
 + 1310.5625u 0 1310.6125u {vdd} 1623.0625u {vdd} 1623.1125u 0 2248.0625u 0 2248.1125u {vdd}
 + 3185.5625u {vdd} 3185.6125u 0 3498.0625u 0 3498.1125u {vdd})
 rq q_src Q 10k
-.model done_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
-.model done_delay d_inverter(rise_delay=2u fall_delay=50n)
-.model done_out dac_bridge(out_low=0 out_high={vdd} t_rise=20n t_fall=20n)
-a_strobe [SEQ_STROBE_N] [strobe_n_digital] done_in
-a_done strobe_n_digital done_digital done_delay
-a_done_out [done_digital] [DONE] done_out
+.model decide_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
+.model decide_delay d_inverter(rise_delay=2u fall_delay=50n)
+.model decide_and d_and(rise_delay=1n fall_delay=1n)
+.model decide_out dac_bridge(out_low=0 out_high={vdd} t_rise=20n t_fall=20n)
+a_strobe [SEQ_STROBE_N Q] [strobe_n_digital q_digital] decide_in
+a_decided strobe_n_digital decided_digital decide_delay
+a_sp [decided_digital q_digital] sp_digital decide_and
+a_sn [decided_digital ~q_digital] sn_digital decide_and
+a_decide_out [sp_digital sn_digital] [SP SN] decide_out
 
 * CLOCK GAPS AND SWITCH BUFFERS
 xclkgen VDD_GEN 0 VBN CLK CLKD1 CLKD2
@@ -56,7 +60,7 @@ xclkgen VDD_GEN 0 VBN CLK CLKD1 CLKD2
 + C3BR STROBE CSAH_N CSAL CSBH_N CSBL EA EA_N EB EB_N TA TA_N TB TB_N Y nasic_clkgen
 
 * SEQUENCER ON KIT CELLS
-xseq CLK RST_N TM Q DONE CLKD1 CLKD2
+xseq CLK RST_N TM Q SP SN CLKD1 CLKD2
 + SEQ_COMA_N SEQ_COMB_N SEQ_TCOMA_N SEQ_TCOMB_N SEQ_HOLD_N SEQ_TCOMH_N SEQ_CDSA_N SEQ_INTA_N
 + SEQ_CDSB_N SEQ_INTB_N SEQ_TOPA_N SEQ_PH4_N SEQ_PH1_N SEQ_PH3_N SEQ_C4A0S_N SEQ_C4A1S_N
 + SEQ_C4A0T_N SEQ_C4A1T_N SEQ_P1A_N SEQ_C4BP_N SEQ_C4BN_N SEQ_C3BR_N SEQ_STROBE_N
@@ -64,7 +68,7 @@ xseq CLK RST_N TM Q DONE CLKD1 CLKD2
 + VDD_SEQ 0 nasic_seq
 
 * EVENT-DRIVEN SEQUENCER
-xevent CLK RST_N TM Q DONE CLKD1 CLKD2
+xevent CLK RST_N TM Q SP SN CLKD1 CLKD2
 + EV_COMA_N EV_COMB_N EV_TCOMA_N EV_TCOMB_N EV_HOLD_N EV_TCOMH_N EV_CDSA_N EV_INTA_N
 + EV_CDSB_N EV_INTB_N EV_TOPA_N EV_PH4_N EV_PH1_N EV_PH3_N EV_C4A0S_N EV_C4A1S_N
 + EV_C4A0T_N EV_C4A1T_N EV_P1A_N EV_C4BP_N EV_C4BN_N EV_C3BR_N EV_STROBE_N
@@ -159,7 +163,7 @@ cl_ev_y_n EV_Y_N 0 1f
 .control
 * XSPICE lowers trtol to 1 for the whole circuit, which costs time points.
 set xtrtol=7
-save CLK CLKD1 CLKD2 DONE i(vdd_seq) i(vdd_gen)
+save CLK CLKD1 CLKD2 SP SN i(vdd_seq) i(vdd_gen)
 + SEQ_COMA_N SEQ_COMB_N SEQ_TCOMA_N SEQ_TCOMB_N SEQ_HOLD_N SEQ_TCOMH_N SEQ_CDSA_N SEQ_INTA_N
 + SEQ_CDSB_N SEQ_INTB_N SEQ_TOPA_N SEQ_PH4_N SEQ_PH1_N SEQ_PH3_N SEQ_C4A0S_N SEQ_C4A1S_N
 + SEQ_C4A0T_N SEQ_C4A1T_N SEQ_P1A_N SEQ_C4BP_N SEQ_C4BN_N SEQ_C3BR_N SEQ_STROBE_N

@@ -3,7 +3,7 @@
 * CORE
 * Everything but the sequencer. The long benches drive it from the event-driven
 * sequencer (nasic_seq_event), the rest through nasic below.
-.subckt nasic_core VDD VSS VCM IREF CLK ER EX COM Y Q DONE CLKD1 CLKD2
+.subckt nasic_core VDD VSS VCM IREF CLK ER EX COM Y Q SP SN CLKD1 CLKD2
 + SEQ_COMA_N SEQ_COMB_N SEQ_TCOMA_N SEQ_TCOMB_N SEQ_HOLD_N SEQ_TCOMH_N SEQ_CDSA_N SEQ_INTA_N
 + SEQ_CDSB_N SEQ_INTB_N SEQ_TOPA_N SEQ_PH4_N SEQ_PH1_N SEQ_PH3_N SEQ_C4A0S_N SEQ_C4A1S_N
 + SEQ_C4A0T_N SEQ_C4A1T_N SEQ_P1A_N SEQ_C4BP_N SEQ_C4BN_N SEQ_C3BR_N SEQ_STROBE_N
@@ -32,7 +32,7 @@ xint2 VDD VSS VCM V1A V1B V2 VBN IREF
 + C4A0T C4A1T C4BP C4BP_N C4BN C4BN_N nasic_int2
 
 * QUANTIZER
-xcomp VDD VSS VCM V2 STROBE Q QB DONE nasic_comp
+xcomp VDD VSS VCM V2 STROBE Q QB SP SN nasic_comp
 
 * EXCITATION AND TEST PAIR
 xexc VDD VSS VCM ER EX TR TX EA EA_N EB EB_N TA TA_N TB TB_N nasic_exc
@@ -53,12 +53,12 @@ xwex EX VSS cparasitic c=10f
 
 * WHOLE IP
 .subckt nasic VDD VSS VCM IREF CLK RST_N TM ER EX COM Y
-xcore VDD VSS VCM IREF CLK ER EX COM Y Q DONE CLKD1 CLKD2
+xcore VDD VSS VCM IREF CLK ER EX COM Y Q SP SN CLKD1 CLKD2
 + SEQ_COMA_N SEQ_COMB_N SEQ_TCOMA_N SEQ_TCOMB_N SEQ_HOLD_N SEQ_TCOMH_N SEQ_CDSA_N SEQ_INTA_N
 + SEQ_CDSB_N SEQ_INTB_N SEQ_TOPA_N SEQ_PH4_N SEQ_PH1_N SEQ_PH3_N SEQ_C4A0S_N SEQ_C4A1S_N
 + SEQ_C4A0T_N SEQ_C4A1T_N SEQ_P1A_N SEQ_C4BP_N SEQ_C4BN_N SEQ_C3BR_N SEQ_STROBE_N
 + SEQ_CSAH SEQ_CSAL_N SEQ_CSBH SEQ_CSBL_N SEQ_EA_N SEQ_EB_N SEQ_TA_N SEQ_TB_N SEQ_Y_N nasic_core
-xseq CLK RST_N TM Q DONE CLKD1 CLKD2
+xseq CLK RST_N TM Q SP SN CLKD1 CLKD2
 + SEQ_COMA_N SEQ_COMB_N SEQ_TCOMA_N SEQ_TCOMB_N SEQ_HOLD_N SEQ_TCOMH_N SEQ_CDSA_N SEQ_INTA_N
 + SEQ_CDSB_N SEQ_INTB_N SEQ_TOPA_N SEQ_PH4_N SEQ_PH1_N SEQ_PH3_N SEQ_C4A0S_N SEQ_C4A1S_N
 + SEQ_C4A0T_N SEQ_C4A1T_N SEQ_P1A_N SEQ_C4BP_N SEQ_C4BN_N SEQ_C3BR_N SEQ_STROBE_N

@@ -11,7 +11,8 @@ C {ipin.sym} -400 -480 0 0 {name=p4 lab=INN}
 C {ipin.sym} -400 -440 0 0 {name=p5 lab=STROBE}
 C {opin.sym} -400 -400 0 0 {name=p6 lab=Q}
 C {opin.sym} -400 -360 0 0 {name=p7 lab=QB}
-C {opin.sym} -400 -320 0 0 {name=p92 lab=DONE}
+C {opin.sym} -400 -320 0 0 {name=p92 lab=SP}
+C {opin.sym} -400 -280 0 0 {name=p93 lab=SN}
 T {StrongARM} 0 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=MRP l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -570 0 1 {name=p8 lab=XP}
@@ -141,57 +142,3 @@ C {lab_pin.sym} 1920 630 0 1 {name=p89 lab=VSS}
 C {lab_pin.sym} 1880 600 0 0 {name=p90 lab=Q}
 C {lab_pin.sym} 1920 600 0 1 {name=p91 lab=VSS}
 T {logic NMOS, short L for low leakage} 2050 590 0 0 0.2 0.2 {}
-T {DONE, Q settled} 2600 -720 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -600 0 0 {name=MDP1 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 -570 0 1 {name=p200 lab=DA}
-C {lab_pin.sym} 2620 -630 0 1 {name=p201 lab=VDD}
-C {lab_pin.sym} 2580 -600 0 0 {name=p202 lab=SP}
-C {lab_pin.sym} 2620 -600 0 1 {name=p203 lab=VDD}
-T {done when the latch agrees with SP or SN} 2750 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -600 0 0 {name=MDP2 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 -570 0 1 {name=p204 lab=DA}
-C {lab_pin.sym} 3220 -630 0 1 {name=p205 lab=VDD}
-C {lab_pin.sym} 3180 -600 0 0 {name=p206 lab=Q}
-C {lab_pin.sym} 3220 -600 0 1 {name=p207 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -400 0 0 {name=MDP3 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 -370 0 1 {name=p208 lab=DN}
-C {lab_pin.sym} 2620 -430 0 1 {name=p209 lab=DA}
-C {lab_pin.sym} 2580 -400 0 0 {name=p210 lab=SN}
-C {lab_pin.sym} 2620 -400 0 1 {name=p211 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -400 0 0 {name=MDP4 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 -370 0 1 {name=p212 lab=DN}
-C {lab_pin.sym} 3220 -430 0 1 {name=p213 lab=DA}
-C {lab_pin.sym} 3180 -400 0 0 {name=p214 lab=QB}
-C {lab_pin.sym} 3220 -400 0 1 {name=p215 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -200 0 0 {name=MDN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 -230 0 1 {name=p216 lab=DN}
-C {lab_pin.sym} 2620 -170 0 1 {name=p217 lab=DB}
-C {lab_pin.sym} 2580 -200 0 0 {name=p218 lab=SP}
-C {lab_pin.sym} 2620 -200 0 1 {name=p219 lab=VSS}
-T {both outputs high in the common fall gives no DONE} 2750 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -200 0 0 {name=MDN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 -230 0 1 {name=p220 lab=DB}
-C {lab_pin.sym} 3220 -170 0 1 {name=p221 lab=VSS}
-C {lab_pin.sym} 3180 -200 0 0 {name=p222 lab=Q}
-C {lab_pin.sym} 3220 -200 0 1 {name=p223 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=MDN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 -30 0 1 {name=p224 lab=DN}
-C {lab_pin.sym} 2620 30 0 1 {name=p225 lab=DC}
-C {lab_pin.sym} 2580 0 0 0 {name=p226 lab=SN}
-C {lab_pin.sym} 2620 0 0 1 {name=p227 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=MDN4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 -30 0 1 {name=p228 lab=DC}
-C {lab_pin.sym} 3220 30 0 1 {name=p229 lab=VSS}
-C {lab_pin.sym} 3180 0 0 0 {name=p230 lab=QB}
-C {lab_pin.sym} 3220 0 0 1 {name=p231 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 200 0 0 {name=MDIP l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 230 0 1 {name=p232 lab=DONE}
-C {lab_pin.sym} 2620 170 0 1 {name=p233 lab=VDD}
-C {lab_pin.sym} 2580 200 0 0 {name=p234 lab=DN}
-C {lab_pin.sym} 2620 200 0 1 {name=p235 lab=VDD}
-T {drives the sequencer input} 2750 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 200 0 0 {name=MDIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 170 0 1 {name=p236 lab=DONE}
-C {lab_pin.sym} 3220 230 0 1 {name=p237 lab=VSS}
-C {lab_pin.sym} 3180 200 0 0 {name=p238 lab=DN}
-C {lab_pin.sym} 3220 200 0 1 {name=p239 lab=VSS}

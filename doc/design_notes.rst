@@ -153,8 +153,13 @@ Failures and fixes:
   change and back: no plate short, no COM overlap, no INTA or INTB drop.
 * Failure: the comparator's DONE was first thought of as a NAND of the two
   StrongARM nodes. Both nodes fall together before one recovers, so that
-  NAND fires before the decision. DONE is an AOI22 of SP with Q and SN with QB
-  and an inverter, so it is asserted only once the output latch agrees.
+  NAND fires before the decision. The next version was an AOI22 of SP with Q
+  and SN with QB in the comparator, asserted only once the output latch
+  agrees. Its series stacks leave nodes floating between two off devices, and
+  at ss_cold the modulator's power-up stopped on a NaN solution in 3 of 6
+  runs with different step limits, against 0 of 6 without the gate. Fix: the
+  comparator exports SP and SN, and the sequencer forms
+  ``done = SP & Q | SN & ~Q`` in logic, which still waits for Q to settle.
 * Failure: the sequencer check (``benches/seq_check.sp``, kit netlist on
   transistors beside the XSPICE view, 12 conversions through reset, a TM
   change and back) found pulses on EA, CSAL and CSBL at CLK's fall in phase 1
@@ -314,4 +319,11 @@ is named.
    ``benches/long_run.tcl`` reruns a stopped deck with a 4 µs and then a 3 µs
    step limit and prints which attempt gave the figures. A deck that stops
    three times fails.
+#. ss_cold in the full sign-off run (``signoff run signoff/nasic.toml``,
+   2026-12-22, before DONE moved into the sequencer): every attempt of the
+   three nominal points stopped, at 14 µs and between 0.78 and 9.2 ms, with
+   step limits of 5, 4 and 3 µs. At ss_cold the loop also saturates (scratch
+   run, V1A and V1B near 20 mV, V2 near 75 mV, Y stuck at +1), so both the
+   numerics and the loop wait for the corner repairs. tt and ff_hot ran
+   every point on the first attempt.
 

@@ -174,8 +174,9 @@ cannot give a figure yet, the row says so and the item is on
      - A late comparator decision could flip the Cs plates after the plate
        gap, or feed back a stale y.
      - costs margin
-     - The plate window after the strobe also waits for DONE, which is
-       asserted once the output latch agrees with a StrongARM output.
+     - The plate window after the strobe also waits until the comparator's
+       output latch agrees with the StrongARM output that went high, which
+       the sequencer forms from SP, SN and Q.
      - comparator time to decide at 0.1 mV (not built yet); mean_error at
        ss_cold
    * - R-9

@@ -4,7 +4,8 @@ module nasic_seq (
   input  logic RST_N,
   input  logic TM,
   input  logic Q,
-  input  logic DONE,
+  input  logic SP,           // comparator, buffered StrongARM outputs, both low
+  input  logic SN,           // while the StrongARM is reset
   input  logic CLKD1,
   input  logic CLKD2,
 
@@ -156,6 +157,13 @@ module nasic_seq (
     run & ph1                // STROBE
   };
 
+  // DECISION DONE
+  // The comparator has decided once its output latch agrees with the
+  // StrongARM output that went high, so Q is settled when the plates move.
+  logic done;
+
+  assign done = (SP & Q) | (SN & ~Q);
+
   // GAP GATING
   logic [9:0] kept_gated;
   logic [7:0] single_gated;
@@ -163,7 +171,7 @@ module nasic_seq (
   logic       p1a, c4bp, c4bn, c3br, strobe;
 
   nasic_seq_gap gap (
-    .CLK, .CLKD1, .CLKD2, .DONE, .run, .ph1,
+    .CLK, .CLKD1, .CLKD2, .done, .run, .ph1,
     .phase4_held(count_held == 2'b00),
     .kept_now, .kept_before, .single_now,
     .drive_now, .drive_before, .plate_now, .plate_before, .half_now,
@@ -232,7 +240,7 @@ module nasic_seq_gap (
   input  logic       CLK,
   input  logic       CLKD1,
   input  logic       CLKD2,
-  input  logic       DONE,
+  input  logic       done,
   input  logic       run,
   input  logic       ph1,
   input  logic       phase4_held,
@@ -258,7 +266,7 @@ module nasic_seq_gap (
   logic sum_open, plate_open, first_half, phase1_start, strobe_window;
 
   nasic_seq_windows windows (
-    .CLK, .CLKD1, .CLKD2, .DONE, .run, .ph1, .phase4_held,
+    .CLK, .CLKD1, .CLKD2, .done, .run, .ph1, .phase4_held,
     .sum_open, .plate_open, .first_half, .phase1_start, .strobe_window
   );
 
@@ -285,7 +293,7 @@ module nasic_seq_windows (
   input  logic CLK,
   input  logic CLKD1,
   input  logic CLKD2,
-  input  logic DONE,
+  input  logic done,
   input  logic run,
   input  logic ph1,
   input  logic phase4_held,
@@ -300,7 +308,7 @@ module nasic_seq_windows (
   // No gap at CLK's fall while idle. A plate output that came on at this
   // phase's start is held only by the window until the latches open at that
   // same fall, and the race pulsed EA, CSAL and CSBL off in the kit netlist.
-  assign plate_open    = (~CLK | CLKD2) & (CLK | ~ph1 | ~run | (~CLKD2 & DONE));
+  assign plate_open    = (~CLK | CLKD2) & (CLK | ~ph1 | ~run | (~CLKD2 & done));
   assign first_half    = CLK & CLKD1;
   assign phase1_start   = (CLK & phase4_held) | (~CLK & CLKD1);
   assign strobe_window = ~CLK & ~CLKD1;
