@@ -6,7 +6,7 @@
 # post-script's figures and the attempt that gave them.
 
 namespace eval long_run {
-    variable step_limits {5u 4u 3u}
+    variable step_limits {5u 4u 3u 2u}
 }
 
 proc long_run::read_text {path} {

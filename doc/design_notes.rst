@@ -316,9 +316,9 @@ is named.
    7.539 ms, at the start of a CLK fall, after 5 µs steps. The same deck with a
    2, 3 or 10 µs step limit ran past that point. The stop is rare and
    chaotic, about one in 1,300 conversions over the runs above, so
-   ``benches/long_run.tcl`` reruns a stopped deck with a 4 µs and then a 3 µs
-   step limit and prints which attempt gave the figures. A deck that stops
-   three times fails.
+   ``benches/long_run.tcl`` reruns a stopped deck with a step limit of 4, 3
+   and then 2 µs and prints which attempt gave the figures. A deck that stops
+   four times fails.
 #. ss_cold in the full sign-off run (``signoff run signoff/nasic.toml``,
    2026-12-22, before DONE moved into the sequencer): every attempt of the
    three nominal points stopped, at 14 µs and between 0.78 and 9.2 ms, with
