@@ -326,4 +326,16 @@ is named.
    run, V1A and V1B near 20 mV, V2 near 75 mV, Y stuck at +1), so both the
    numerics and the loop wait for the corner repairs. tt and ff_hot ran
    every point on the first attempt.
+#. Clean-clone CI run (``.ci/run``, 2026-12-22, the committed design):
+   SIGNOFF OPEN. tt: 2.91, 2.67 and 2.41 fF at 0, 21 and 42 fF (function_tt
+   met), mismatch samples 7.3 and 12.4 fF, test mode 1.05, 1.65 and 0.03 fF.
+   ff_hot: 14.8, 14.9 and 15.5 fF, both mismatch samples stopped at every
+   attempt, test mode 3.0, 16.7 and 6.9 fF. ss_cold: every attempt of every
+   long run stopped. Several ff_hot runs needed two to four attempts. The
+   CPU total that ``.ci/run`` printed was 0.0, since the simulators are not
+   children that the shell reaps, so the CI CPU budget is not shown.
+#. ``make cpu`` (266 conversions at tt, 21 fF, machine loaded with a full
+   sign-off run): 1905.6 CPU-s and 166,766 time points, 7.2 CPU-s a
+   conversion against the 2.5 budgeted. Unloaded 12-conversion runs gave
+   about 3.5 CPU-s a conversion.
 
