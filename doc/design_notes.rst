@@ -338,4 +338,22 @@ is named.
    sign-off run): 1905.6 CPU-s and 166,766 time points, 7.2 CPU-s a
    conversion against the 2.5 budgeted. Unloaded 12-conversion runs gave
    about 3.5 CPU-s a conversion.
+#. The CPU total of 0.0 had a plain cause: ``times | awk`` runs the builtin in
+   a pipeline subshell, which has no children of its own (a 0.4 CPU-s loop
+   before it read 0.000 that way and 0.421 when ``times`` wrote to a file).
+   ``.ci/run`` now writes ``times`` to a file and fails when the file has no
+   second line.
+#. ss_cold, committed design (scratch copy of the ss_cold deck with a
+   12-conversion record, 2026-12-22): ran through in 45 CPU-s, 2 CPU-s a
+   conversion. After reset V2 sits near 75 mV and Y is +1 for the first nine
+   conversions before it toggles. In the full run (``signoff sim
+   signoff/nasic.toml modulator --corner ss_cold --at delta_ff=21``,
+   2026-12-22) the nominal point converted: the first 160 conversions after
+   settling read a mean of +0.075, about 20.6 fF against 21 fF (a partial
+   record, not a figure), until the first attempt stopped at 56.17 ms; the
+   three retries stopped at 11 µs, 0.78 ms and 5.98 ms. Both mismatch samples
+   went back to Y = +1 for eleven conversions and stopped at 9.140625 ms, a
+   CLK edge, and again at 9.1 to 9.2 ms in the retries. So the nominal loop
+   converts at ss_cold and the stop is numerical there, while with mismatch
+   the loop saturates first; both wait for the corner repairs.
 

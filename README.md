@@ -16,12 +16,15 @@ The converter is a second-order switched-capacitor delta-sigma modulator. Both i
 
 ## Results
 
-Figures are from `signoff sim` runs of the schematic netlists (no extracted layout exists yet), run on 2026-12-21. A row marked open is listed with its reason in `signoff/pending`.
+Figures are from `signoff` runs of the schematic netlists (no extracted layout exists yet). The long rows come from the clean-clone `.ci/run` of 2026-12-22 (6848 s on 8 cores), the short rows from the `signoff sim` runs of 2026-12-21. A row marked open is listed with its reason in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt, mean_error, power | 5 fF, 80 nW | no figure | no figure | no figure | open: the whole-modulator transient stops in ngspice |
-| testmode_error | 6 fF | no figure | no figure | no figure | open, as above |
+| function_tt (0, 21, 42 fF) | 5 fF | 2.91, 2.67, 2.41 fF | | | met |
+| mean_error (0, 21, 42 fF) | 5 fF | 2.91, 2.67, 2.41 fF | no figure | 14.8, 14.9, 15.5 fF | open: ss_cold stops on a NaN solution; ff_hot offset from switch leakage |
+| mean_error_mismatch (21 fF, 2 samples) | 5 fF | 7.3, 12.4 fF | no figure | no figure | open |
+| testmode_error (3 samples) | 6 fF | 1.05, 1.65, 0.03 fF | no figure | 3.0, 16.7, 6.9 fF | open at ss_cold and ff_hot |
+| power | 80 nW | core alone 48 nW | | | open: the power bench is not built |
 | settling (ss_cold) | 1 % | 0.20 % | 0.49 % | 2.7 % | met at ss_cold |
 | comparator (ss_cold) | 5 µs | 0.057 µs | 0.32 µs | 0.020 µs | met |
 | int1_stability | 60° | 121° | 148° | no figure | open at ff_hot |
@@ -30,9 +33,7 @@ Figures are from `signoff sim` runs of the schematic netlists (no extracted layo
 | bias_startup | 2000 µs | 428 µs | 437 µs | 420 µs | met |
 | int1_pole, ε1 (own row from the plan) | 0.05 | 0.018 | | | met at tt |
 
-The model, INL and logic rows are not built yet.
-
-Scratch runs with ideal control sources in place of the sequencer and clock-gap cell, not rows, put the transistor-level integrators, comparator and excitation through the full 256-conversion record at tt: 0, 21 and 42 fF read within 1.15 fF of the input (doc/design_notes.rst).
+The model, INL and logic rows are not built yet. `make cpu` (266 conversions at tt and 21 fF, 2026-12-22, on a machine loaded with a sign-off run) took 1905.6 CPU-s and 166,766 time points, 7.2 CPU-s a conversion against the plan's 2.5.
 
 ## Use
 
