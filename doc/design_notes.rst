@@ -356,4 +356,13 @@ is named.
    CLK edge, and again at 9.1 to 9.2 ms in the retries. So the nominal loop
    converts at ss_cold and the stop is numerical there, while with mismatch
    the loop saturates first; both wait for the corner repairs.
+#. Clean-clone CI run with the CPU print repaired (``.ci/run`` on a fresh
+   clone with an empty HOME, 2026-12-22, nothing else running): exit 0,
+   SIGNOFF OPEN, 2943 s wall, CPU total 261.5 CPU-minutes against the budget
+   of 300. The figures were those of the run before, point for point: tt
+   2.91, 2.67 and 2.41 fF, mismatch 7.3 and 12.4 fF, test mode 1.05, 1.65 and
+   0.03 fF; ff_hot 14.8, 14.9 and 15.5 fF, test mode 3.0, 16.7 and 6.9 fF,
+   mismatch samples stopped at every attempt; every ss_cold run stopped at
+   every attempt. The earlier run's 6848 s was on a machine shared with other
+   simulations.
 

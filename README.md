@@ -16,7 +16,7 @@ The converter is a second-order switched-capacitor delta-sigma modulator. Both i
 
 ## Results
 
-Figures are from `signoff` runs of the schematic netlists (no extracted layout exists yet). The long rows come from the clean-clone `.ci/run` of 2026-12-22 (6848 s on 8 cores), the short rows from the `signoff sim` runs of 2026-12-21. A row marked open is listed with its reason in `signoff/pending`.
+Figures are from `signoff` runs of the schematic netlists (no extracted layout exists yet). The long rows come from the clean-clone `.ci/run` of 2026-12-22 (2943 s on 8 cores, CPU total 261.5 CPU-minutes), the short rows from the `signoff sim` runs of 2026-12-21. A row marked open is listed with its reason in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
