@@ -332,8 +332,8 @@ is named.
    ff_hot: 14.8, 14.9 and 15.5 fF, both mismatch samples stopped at every
    attempt, test mode 3.0, 16.7 and 6.9 fF. ss_cold: every attempt of every
    long run stopped. Several ff_hot runs needed two to four attempts. The
-   CPU total that ``.ci/run`` printed was 0.0, since the simulators are not
-   children that the shell reaps, so the CI CPU budget is not shown.
+   CPU total that ``.ci/run`` printed was 0.0, so the CI CPU budget was not
+   shown (the cause, found later, is in the entry on ``times`` below).
 #. ``make cpu`` (266 conversions at tt, 21 fF, machine loaded with a full
    sign-off run): 1905.6 CPU-s and 166,766 time points, 7.2 CPU-s a
    conversion against the 2.5 budgeted. Unloaded 12-conversion runs gave
@@ -364,5 +364,6 @@ is named.
    0.03 fF; ff_hot 14.8, 14.9 and 15.5 fF, test mode 3.0, 16.7 and 6.9 fF,
    mismatch samples stopped at every attempt; every ss_cold run stopped at
    every attempt. The earlier run's 6848 s was on a machine shared with other
-   simulations.
+   simulations. A second clean-clone run, on the commit that added this
+   entry, took 2460 s and printed 214.8 CPU-minutes, with the same figures.
 
