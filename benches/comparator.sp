@@ -1,4 +1,4 @@
-NASIC comparator, 2 mV decisions of both signs
+NASIC comparator, 2 mV decisions of both signs and a 0.1 mV decision
 .param vdd=0.55
 .param vin=2m
 
@@ -9,14 +9,18 @@ cdec VDD 0 100p
 
 * STROBE
 * The first strobe only sets the SR latch low, so the +2 mV decision has a rising Q to time.
-vstb stb_src 0 pwl(0 0 5u 0 5.2u {vdd} 10u {vdd} 10.2u 0 35u 0 35.2u {vdd} 45u {vdd} 45.2u 0 70u 0 70.2u {vdd} 80u {vdd})
+vstb stb_src 0 pwl(0 0 5u 0 5.2u {vdd} 10u {vdd} 10.2u 0 35u 0 35.2u {vdd} 45u {vdd} 45.2u 0 70u 0 70.2u {vdd} 80u {vdd}
++ 80.2u 0 100u 0 100.2u {vdd} 120u {vdd})
 rstb stb_src STROBE 10k
 
 * INPUTS
 vinp inp_src 0 {vdd/2}
 rinp inp_src INP 1meg
 cinp INP 0 200f
-vinn inn_src 0 pwl(0 {vdd/2+vin} 15u {vdd/2+vin} 15.2u {vdd/2-vin} 50u {vdd/2-vin} 50.2u {vdd/2+vin})
+* The last decision takes 0.1 mV of the sign opposite to the one before, so the
+* latch must flip.
+vinn inn_src 0 pwl(0 {vdd/2+vin} 15u {vdd/2+vin} 15.2u {vdd/2-vin} 50u {vdd/2-vin} 50.2u {vdd/2+vin}
++ 85u {vdd/2+vin} 85.2u {vdd/2-0.1m})
 rinn inn_src INN 1meg
 cinn INN 0 200f
 
@@ -34,8 +38,8 @@ csn SN 0 5f
 .options chgtol=1e-17
 
 .control
-save v(sup) v(STROBE) v(Q) v(QB)
-tran 5n 80u 0 2n
+save v(sup) v(STROBE) v(Q) v(QB) v(SP) v(SN)
+tran 5n 120u 0 2n
 let half = v(sup)[0] / 2
 let high = 0.8 * v(sup)[0]
 let low = 0.2 * v(sup)[0]
@@ -67,6 +71,18 @@ if tpos > 0 & tneg > 0 & qpos > high & qbpos < low & qneg < low & qbneg > high
   echo "resolve_pos_us = $&resolve_pos_us"
   echo "resolve_neg_us = $&resolve_neg_us"
   echo "resolve_us = $&resolve_us"
+end
+
+* DECISION AT 0.1 MV
+* Decided is the StrongARM outputs differing by half the supply.
+let split = abs(v(SP) - v(SN))
+let tsmall = -1
+let qsmall = -1
+meas tran tsmall trig v(STROBE) val=$&half td=95u rise=1 targ split val=$&half td=100u rise=1
+meas tran qsmall find v(Q) at=119u
+if tsmall > 0 & qsmall > high
+  let decide_small_us = tsmall * 1e6
+  echo "decide_small_us = $&decide_small_us"
 end
 .endc
 

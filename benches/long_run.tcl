@@ -1,12 +1,16 @@
 # usage: tclsh benches/long_run.tcl DECK POST
 #
 # Runs a long whole-modulator deck at the corner and sample that signoff sets,
-# and again with a tighter step limit when ngspice stops with a NaN solution
+# and again with other step settings when ngspice stops with a NaN solution
 # (design notes, whole-modulator transient). Prints the deck's figures, the
 # post-script's figures and the attempt that gave them.
 
+# ATTEMPTS
+# Step limit and XSPICE trtol of each attempt. A stop during a fast slew comes
+# back at the same instant whatever the step limit, and goes with trtol 1,
+# which costs more time points, so it is kept for the retries.
 namespace eval long_run {
-    variable step_limits {5u 4u 3u 2u}
+    variable attempts {{5u 7} {5u 1} {3u 7} {2u 1}}
 }
 
 proc long_run::read_text {path} {
@@ -24,9 +28,10 @@ proc long_run::write_text {path text} {
 
 # DECK
 # The title line is dropped, the top assembly and $ROOT are made absolute, the
-# step limit of the one tran line is replaced, and the corner's parameters are
-# stated again after the deck's own, as signoff does for a plain deck.
-proc long_run::compose {deck_text header_path netlist_path root step_limit parameters} {
+# step limit of the one tran line and the one xtrtol setting are replaced, and
+# the corner's parameters are stated again after the deck's own, as signoff
+# does for a plain deck.
+proc long_run::compose {deck_text header_path netlist_path root step_limit trtol parameters} {
     set lines [split $deck_text \n]
     set body [join [lrange $lines 1 end] \n]
     set pattern {(?n)^tran 1u (\S+) 0 \S+ uic$}
@@ -35,12 +40,18 @@ proc long_run::compose {deck_text header_path netlist_path root step_limit param
         error "the deck has $count lines 'tran 1u STOP 0 STEP uic', not one"
     }
     regsub $pattern $body "tran 1u \\1 0 $step_limit uic" body
+    set pattern {(?n)^set xtrtol=\d+$}
+    set count [regexp -all $pattern $body]
+    if {$count != 1} {
+        error "the deck has $count lines 'set xtrtol=N', not one"
+    }
+    regsub $pattern $body "set xtrtol=$trtol" body
     set body [string map [list \
         {.include cells/nasic.spice} ".include [file join $root cells nasic.spice]" \
         {$ROOT} $root] $body]
 
     set header [read_text $header_path]
-    set text "* long run, step limit $step_limit\n$header\n.include $netlist_path\n$body\n"
+    set text "* long run, step limit $step_limit, trtol $trtol\n$header\n.include $netlist_path\n$body\n"
     foreach line [split $header \n] {
         if {[string match -nocase {.param *} $line]} {
             append text $line\n
@@ -84,7 +95,7 @@ proc long_run::figures {log_text} {
 }
 
 proc long_run::main {argv} {
-    variable step_limits
+    variable attempts
     if {[llength $argv] != 2} {
         error "usage: tclsh benches/long_run.tcl DECK POST"
     }
@@ -111,21 +122,22 @@ proc long_run::main {argv} {
     }
 
     set attempt 0
-    foreach step_limit $step_limits {
+    foreach setting $attempts {
+        lassign $setting step_limit trtol
         incr attempt
         set folder [file join $run_dir attempt$attempt]
         file mkdir $folder
         write_text [file join $folder .spiceinit] $init
         write_text [file join $folder run.sp] [compose $deck_text $::env(SIGNOFF_HEADER) \
-            $::env(SIGNOFF_NETLIST) $root $step_limit $parameters]
+            $::env(SIGNOFF_NETLIST) $root $step_limit $trtol $parameters]
         catch {exec sh -c "cd [list $folder] && ngspice -b run.sp > run.log 2>&1"}
         set log_text [read_text [file join $folder run.log]]
         set reason [failure $log_text [file join $folder bits.txt]]
         if {$reason eq {}} {
             break
         }
-        puts stderr "long_run: attempt $attempt (step limit $step_limit) failed: $reason"
-        if {$attempt == [llength $step_limits]} {
+        puts stderr "long_run: attempt $attempt (step limit $step_limit, trtol $trtol) failed: $reason"
+        if {$attempt == [llength $attempts]} {
             error "every attempt failed"
         }
     }

@@ -6,8 +6,19 @@ NASIC modulator, 2 conversions in reset, 8 to settle, 256 measured
 .csparam delta_ff_c = {delta_ff}
 
 * RECTIFIED SUPPLY
-* Power-up from zero with every node at 0 V.
-vrect rect 0 pwl(0 0 20u {vdd})
+* Power-up from zero with every node at 0 V. The 20 us ramp is written as 40
+* straight pieces: their corners are breakpoints that keep the time step short
+* while every gate crosses its switching point at a low supply. With one
+* straight piece, runs at ss_cold stopped on a NaN solution near 11 us
+* (design notes, whole-modulator transient).
+vrect rect 0 pwl(
++ 0u {0*vdd} 0.5u {0.025*vdd} 1u {0.05*vdd} 1.5u {0.075*vdd} 2u {0.1*vdd} 2.5u {0.125*vdd}
++ 3u {0.15*vdd} 3.5u {0.175*vdd} 4u {0.2*vdd} 4.5u {0.225*vdd} 5u {0.25*vdd} 5.5u {0.275*vdd}
++ 6u {0.3*vdd} 6.5u {0.325*vdd} 7u {0.35*vdd} 7.5u {0.375*vdd} 8u {0.4*vdd} 8.5u {0.425*vdd}
++ 9u {0.45*vdd} 9.5u {0.475*vdd} 10u {0.5*vdd} 10.5u {0.525*vdd} 11u {0.55*vdd} 11.5u {0.575*vdd}
++ 12u {0.6*vdd} 12.5u {0.625*vdd} 13u {0.65*vdd} 13.5u {0.675*vdd} 14u {0.7*vdd} 14.5u {0.725*vdd}
++ 15u {0.75*vdd} 15.5u {0.775*vdd} 16u {0.8*vdd} 16.5u {0.825*vdd} 17u {0.85*vdd} 17.5u {0.875*vdd}
++ 18u {0.9*vdd} 18.5u {0.925*vdd} 19u {0.95*vdd} 19.5u {0.975*vdd} 20u {1*vdd})
 rrect rect VDD 2k
 crect VDD 0 1n
 
@@ -20,9 +31,16 @@ cirefp IREF 0 1p
 
 * CLOCK, RESET, TEST MODE
 * Phases start on CLK rising edges every 78.125 us. Reset ends between edges.
-vclk clk_src 0 pulse(0 {vdd} 0 50n 50n 39.0125u 78.125u)
+* Each source is a PWL with corners 1 us, 0.1 us and 10 ns before each 50 ns
+* edge. The corners are breakpoints, so an edge is reached with a short step.
+* Reached at the end of a step of some microseconds, the first step of an edge
+* stopped on a NaN solution at ss_cold (design notes, whole-modulator
+* transient). The clock repeats one period (r=0).
+vclk clk_src 0 pwl(0 0 50n {vdd}
++ 38.0625u {vdd} 38.9625u {vdd} 39.0525u {vdd} 39.0625u {vdd} 39.1125u 0
++ 77.125u 0 78.025u 0 78.115u 0 78.125u 0) r=0
 rclk clk_src CLK 10k
-vrst rst_src 0 pwl(0 0 600u 0 600.05u {vdd})
+vrst rst_src 0 pwl(0 0 599u 0 599.9u 0 599.99u 0 600u 0 600.05u {vdd})
 rrst rst_src RST_N 10k
 vtm tm_src 0 0
 rtm tm_src TM 10k
@@ -58,8 +76,10 @@ cy Y 0 20f
 * OPTIONS
 * The default reltol of 1e-3 takes half the time points of the 1e-4 that the
 * block benches use. The 5 us step limit keeps the quiet halves of each phase
-* resolved.
-.options reltol=1e-3
+* resolved. The comparator's latch nodes hold under a femtocoulomb, so with the
+* default chgtol the step ran loose through a slow decision at ss_cold and the
+* run stopped on a NaN solution; 1e-15 costs about a quarter more time points.
+.options reltol=1e-3 chgtol=1e-15
 
 .control
 * XSPICE lowers trtol to 1 for the whole circuit, which costs time points.

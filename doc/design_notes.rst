@@ -367,3 +367,101 @@ is named.
    simulations. A second clean-clone run, on the commit that added this
    entry, took 2460 s and printed 214.8 CPU-minutes, with the same figures.
 
+
+Stops at ss_cold and their fixes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These runs used scratch copies of the ss_cold deck at 21 fF that ``signoff sim
+signoff/nasic.toml modulator --corner ss_cold --at delta_ff=21`` writes, cut to
+1 or 6 ms, run directly with ngspice on 2026-12-22.
+
+#. With a 3 µs step limit the deck stopped at 781.25 µs, on the first step
+   after the breakpoint that starts a CLK rise. A 2.9 µs limit, reltol 1e-4
+   and a clock edge written as ten pieces stopped at the same edge. No
+   sequencer event falls near it (event dump with ``eprvcd``). Three extra
+   breakpoints 0.25, 0.05 and 0.01 µs before the edge, so that the edge is
+   reached with a short step, carried the deck through. A 4 µs limit, a 3.1 µs
+   limit and 20 ns clock edges stopped near 11 µs instead, during the supply
+   ramp. A ramp written as 40 pieces carried both through.
+#. Fix: the long benches write the clock as a PWL with corners 1 µs, 0.1 µs
+   and 10 ns before each edge, the reset and TM edges likewise, and the supply
+   ramp in 40 pieces. Eight runs of 6 ms with step limits from 2 to 5 µs then
+   ran without a stop, where three of four stopped within 6 ms before. The
+   corners cost 13 % more CPU on a 22-conversion run at tt (115.4 against
+   101.7 CPU-s, loaded machine).
+#. The first mismatch sample then stopped at 8.20341 ms with every step limit
+   from 5 to 2 µs. The CLK rise 0.29 µs before it opens INT2's Cint switch at
+   the start of Φ2, and CDS closes only after the gap, which at ss_cold ends
+   1.6 and 3.9 µs after the edge (CLKD1, CLKD2) against the plan's 1 µs. In
+   that gap INT2 has no feedback. Its summing node took a 42 mV kick when COMA
+   opened, V2 slewed from 0.33 to 0.11 V in 0.3 µs and the floating Cint plate
+   went to −83 mV. The step grew through the slew under the XSPICE trtol of 7.
+   With trtol 1 the deck ran past it to 9 ms, with 3 it stopped at 8.40 ms.
+#. Fix: ``benches/long_run.tcl`` retries with trtol 1. The attempts are 5 µs
+   with trtol 7, 5 µs with trtol 1, 3 µs with 7 and 2 µs with 1. The long gap
+   at ss_cold, which leaves INT2 open, is a design fault of the corner and is
+   left for the corner repairs.
+#. The stops that were left came 0.8 to 0.9 µs after a CLK fall in Φ1, while
+   the StrongARM regenerated after the strobe (ss_cold, 2 of 3 test-mode
+   samples and every modulator run on its first attempt). The last accepted
+   steps grew from 6 to 34 ns through the decision. The latch nodes hold under
+   a femtocoulomb, below the default chgtol of 1e-14, so the step control did
+   not see them. With chgtol 1e-15 or 1e-16, or trtol 1, the test-mode deck
+   that stopped at 7.774 ms ran past it to 8.5 ms. Fix: the long benches set
+   chgtol 1e-15, about a quarter more time points (next subsection).
+
+Cost of a conversion
+~~~~~~~~~~~~~~~~~~~~
+
+The plan budgets 2.5 CPU-s a conversion at tt. Each attempt below ran the
+modulator deck at tt and 21 fF with a 12-conversion record (22 conversions in
+all, with reset and settling), directly with ngspice on 2026-12-22, while the
+machine carried six to eight other simulations. Time points do not depend on
+the load, so they are the figure compared.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Accepted time points
+     - CPU-s
+   * - Edge corners in the sources, trtol 7, 5 µs limit, default chgtol
+     - 14,746 (670 a conversion)
+     - 165.7
+   * - Step limit 10 µs
+     - 14,288
+     - 165.9
+   * - reltol 2e-3
+     - 14,029
+     - 159.2
+   * - Sequencer output edges of 10 ns in place of 2.3 ns
+     - stopped on a NaN solution at 2.03 ms after 3,969
+     - 68.3
+   * - trtol 1
+     - 19,264
+     - 180.6
+   * - chgtol 1e-15
+     - 18,291
+     - 136.5
+   * - chgtol 1e-16
+     - 23,961
+     - 187.8
+
+None of the three attempts at fewer points (a longer step limit, a looser
+reltol, slower sequencer edges) saves more than 5 %, and the third stops.
+
+A fourth attempt looked at where the points fall. In a 4 ms run (same deck,
+time points written out) a third of all steps were under 1 ns and 105 a
+conversion under 10 ps. Every sequencer event forces an analog time point, and
+with 1 ps a gate in the XSPICE view the outputs of one edge came 1 ps apart, so
+the step regrew from 1 ps after each. With 1 ns a gate, of the order of the
+kit cells' delay at 0.55 V, the same run took 577 points a conversion against
+692, with the same Y over ten conversions, the same 656 sequencer output
+events and no output pulse under 50 ns in either. At ss_cold, though, the
+test-mode retries that ran with 1 ns stopped within 1.9 to 3.8 ms, four of
+four, 1.4 to 1.6 µs after a CLK rise, where the first attempts with 1 ps had
+run 30 to 36 ms. One of them (sample 3 at 1.9547 ms) stopped on the first step
+after the plate switches' bridge edges began, reached with a 6 ns step after a
+137 ns one, as at the CLK edge above. The 1 ps chain of forced points had been
+giving each edge a short approach, so the view keeps 1 ps. The budget is
+missed and stays listed as cpu_per_conversion.

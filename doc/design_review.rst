@@ -177,8 +177,9 @@ cannot give a figure yet, the row says so and the item is on
      - The plate window after the strobe also waits until the comparator's
        output latch agrees with the StrongARM output that went high, which
        the sequencer forms from SP, SN and Q.
-     - comparator time to decide at 0.1 mV (not built yet); mean_error at
-       ss_cold
+     - comparator bench, strobe to decided at 0.1 mV (0.43 µs at ss_cold,
+       0.061 µs at tt, 0.022 µs at ff_hot, ``signoff sim
+       signoff/nasic.toml comparator``, 2026-12-22); mean_error at ss_cold
    * - R-9
      - NMOS-only switches between a VXB node and a low V1 or V2 leak up to
        420 pA at ff_hot.

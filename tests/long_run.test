@@ -21,23 +21,32 @@ proc write_file {path text} {
 
 set header [file join $scratch header.spice]
 write_file $header "* tt\n.temp 37\n.param vdd=0.55\n.param iref_scale=1.0\n"
-set deck "Title line\n.param vdd=0.55 delta_ff=21\n.include cells/nasic.spice\n.include \$ROOT/build/seq/x.spice\n.control\ntran 1u 83.125m 0 5u uic\n.endc\n"
+set deck "Title line\n.param vdd=0.55 delta_ff=21\n.include cells/nasic.spice\n.include \$ROOT/build/seq/x.spice\n.control\nset xtrtol=7\ntran 1u 83.125m 0 5u uic\n.endc\n"
 
 # DECK
 
 test compose-step {the step limit of the tran line is replaced, once} -body {
-    set text [long_run::compose $deck $header /n.spice /root 3u {delta_ff 42.0}]
+    set text [long_run::compose $deck $header /n.spice /root 3u 7 {delta_ff 42.0}]
     list [regexp -all {(?n)^tran 1u 83.125m 0 3u uic$} $text] [regexp -all {5u} $text]
 } -result {1 0}
 
+test compose-trtol {the xtrtol setting is replaced, once} -body {
+    set text [long_run::compose $deck $header /n.spice /root 5u 1 {}]
+    list [regexp -all {(?n)^set xtrtol=1$} $text] [regexp -all {xtrtol=7} $text]
+} -result {1 0}
+
+test compose-no-trtol {a deck without the xtrtol setting fails} -body {
+    long_run::compose "Title\ntran 1u 1m 0 5u uic\n" $header /n.spice /root 5u 7 {}
+} -returnCodes error -match glob -result {*has 0 lines 'set xtrtol*}
+
 test compose-title {the title line is dropped and the paths are absolute} -body {
-    set text [long_run::compose $deck $header /n.spice /root 5u {}]
+    set text [long_run::compose $deck $header /n.spice /root 5u 7 {}]
     list [string first "Title line" $text] [string match "*.include /root/cells/nasic.spice*" $text] \
         [string match "*.include /root/build/seq/x.spice*" $text]
 } -result {-1 1 1}
 
 test compose-parameters {the corner and point parameters come after the deck's own} -body {
-    set text [long_run::compose $deck $header /n.spice /root 5u {delta_ff 42.0}]
+    set text [long_run::compose $deck $header /n.spice /root 5u 7 {delta_ff 42.0}]
     set deck_line [string first ".param vdd=0.55 delta_ff=21" $text]
     set corner_line [string last ".param vdd=0.55\n" $text]
     set point_line [string last ".param delta_ff=42.0" $text]
@@ -45,11 +54,11 @@ test compose-parameters {the corner and point parameters come after the deck's o
 } -result {1 1}
 
 test compose-no-tran {a deck without the tran line fails} -body {
-    long_run::compose "Title\n.control\n.endc\n" $header /n.spice /root 5u {}
+    long_run::compose "Title\n.control\n.endc\n" $header /n.spice /root 5u 7 {}
 } -returnCodes error -match glob -result {*has 0 lines*}
 
 test compose-two-tran {a deck with two tran lines fails} -body {
-    long_run::compose "Title\ntran 1u 1m 0 5u uic\ntran 1u 2m 0 5u uic\n" $header /n.spice /root 5u {}
+    long_run::compose "Title\ntran 1u 1m 0 5u uic\ntran 1u 2m 0 5u uic\n" $header /n.spice /root 5u 7 {}
 } -returnCodes error -match glob -result {*has 2 lines*}
 
 # FAILURE
