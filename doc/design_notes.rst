@@ -465,3 +465,38 @@ after the plate switches' bridge edges began, reached with a 6 ns step after a
 137 ns one, as at the CLK edge above. The 1 ps chain of forced points had been
 giving each edge a short approach, so the view keeps 1 ps. The budget is
 missed and stays listed as cpu_per_conversion.
+
+Power bench
+~~~~~~~~~~~
+
+The power row takes two transients at tt and 21 fF (``benches/power_run.tcl``).
+The modulator runs with the event-driven sequencer, and its supply currents
+are averaged over two whole conversions, 1350 to 1975 µs. The kit-cell
+sequencer then runs alone from 1230 µs on PWL copies of CLK, TM, Q, SP, SN,
+CLKD1 and CLKD2 recorded in the first run, with RST_N held low until 1240 µs,
+so that it enters the window in the same state as the event-driven copy. Each
+output drives its own copy of the switch buffer that it feeds in nasic_clkgen,
+on a separate supply, so the buffers are counted once. The bench compares the
+32 outputs of both copies at 16 points in the window and fails on any
+difference.
+
+* Failure: replaying the kit-cell sequencer from reset over six conversions did
+  not finish in 24 CPU-minutes at reltol 1e-4, and took 1300 CPU-s at reltol
+  1e-3 with chgtol 1e-17 (8.08 nW). Fix: the late reset above. The window
+  holds the same parity and state as after reset, and the output comparison
+  shows it (512 of 512 samples agreed).
+* Failure: ``$&`` in an ngspice script keeps six digits, so a window start of
+  1348.125 µs became 1348.13 µs. Fix: the window ends fall on whole
+  microseconds, and the times are written with ``print``.
+* Failure: ``meas avg`` between time points ran past its end and read 0.8 %
+  low on a stand-in square wave. Fix: PWL corners on TM and RST_N put time
+  points on both ends of the window; the error is now 0.08 %.
+* The IREF term counts the 5 nA drawn out of the pin at VDD, as from a
+  reference on the same supply. The same current already flows from VDD
+  through the reference diode, so the figure carries it twice, about 2.75 nW
+  on the safe side.
+
+Figures (``signoff sim signoff/nasic.toml power --corner tt --at
+delta_ff=21``, 2026-12-22): the core drew 50.68 nW (VDD 47.58, IREF 2.75, VCM
+0.34, CLK 0.01) and the kit-cell sequencer 8.07 nW, 58.75 nW in all against
+80 nW. The two transients took 22 and 513 CPU-s on a loaded machine.

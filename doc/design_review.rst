@@ -152,8 +152,11 @@ cannot give a figure yet, the row says so and the item is on
      - The power row read the modulator bench, which with the sequencer
        co-simulated leaves out the logic.
      - blocks rows
-     - The locked row reads its own power bench.
-     - power bench (not built yet, pending)
+     - The locked row reads its own power bench: the modulator with the
+       event-driven sequencer, then the kit-cell sequencer alone on recorded
+       copies of its inputs, loaded like nasic_clkgen's buffer inputs.
+     - power at tt, 58.75 nW (``signoff sim signoff/nasic.toml power``,
+       2026-12-22)
    * - R-6
      - About 6,900 long conversions in CI at 2 to 10 CPU-s each did not fit
        the CPU budget.
