@@ -500,3 +500,23 @@ Figures (``signoff sim signoff/nasic.toml power --corner tt --at
 delta_ff=21``, 2026-12-22): the core drew 50.68 nW (VDD 47.58, IREF 2.75, VCM
 0.34, CLK 0.01) and the kit-cell sequencer 8.07 nW, 58.75 nW in all against
 80 nW. The two transients took 22 and 513 CPU-s on a loaded machine.
+
+Clean-clone CI run with the fixes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` on a fresh clone with an empty HOME (2026-12-22, commit with the
+power bench, nothing else running): exit 0, SIGNOFF OPEN, 7995 s wall, CPU
+total 775.5 CPU-minutes. Both are over the limits of 120 minutes and 300
+CPU-minutes. Every long run gave a figure. ss_cold now converts and
+meets mean_error at every point (0.53, 0.64 and 0.09 fF) and testmode_error
+in every sample (1.96, 1.70 and 1.17 fF); ff_hot reads 13.09, 13.09 and
+12.85 fF, and its mismatch samples 14.78 and 113.2 fF. The ss_cold mismatch samples read
+10.82 and 11.18 fF, tt's 7.04 and 12.92 fF. Retries were needed at
+ss_cold only: the 0 fF point on its second attempt, test-mode sample 1 on its
+fourth, sample 3 on its second, and both mismatch samples on their second (trtol 1), which took about
+40 minutes each and set the wall time. The CPU
+total is over two and a half times the budget, because every run now goes to its end where
+the ss_cold runs used to stop early, and each point costs more with chgtol
+1e-15 and the edge corners. A full sweep of 24 long runs at the present
+conversion cost cannot fit 300 CPU-minutes; the cost of a conversion is the
+open item.
