@@ -63,6 +63,25 @@ proc long_run::compose {deck_text header_path netlist_path root step_limit trtol
     return $text
 }
 
+# NGSPICE
+# One thread and the kit's compiled models, in the run's own folder.
+proc long_run::spiceinit {} {
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    set init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+    foreach model {mosvar psp103 psp103_nqs r3_cmc} {
+        append init "osdi [file join $models osdi $model.osdi]\n"
+    }
+    return $init
+}
+
+proc long_run::simulate {folder text} {
+    file mkdir $folder
+    write_text [file join $folder .spiceinit] [spiceinit]
+    write_text [file join $folder run.sp] $text
+    catch {exec sh -c "cd [list $folder] && ngspice -b run.sp > run.log 2>&1"}
+    return [read_text [file join $folder run.log]]
+}
+
 # A run has failed when ngspice stopped, printed an error line or wrote no
 # record.
 proc long_run::failure {log_text bits_path} {
@@ -114,24 +133,13 @@ proc long_run::main {argv} {
         dict set parameters delta_ff $::env(SIGNOFF_DELTA_FF)
     }
 
-    # NGSPICE SETUP
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
-    set init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-    foreach model {mosvar psp103 psp103_nqs r3_cmc} {
-        append init "osdi [file join $models osdi $model.osdi]\n"
-    }
-
     set attempt 0
     foreach setting $attempts {
         lassign $setting step_limit trtol
         incr attempt
         set folder [file join $run_dir attempt$attempt]
-        file mkdir $folder
-        write_text [file join $folder .spiceinit] $init
-        write_text [file join $folder run.sp] [compose $deck_text $::env(SIGNOFF_HEADER) \
-            $::env(SIGNOFF_NETLIST) $root $step_limit $trtol $parameters]
-        catch {exec sh -c "cd [list $folder] && ngspice -b run.sp > run.log 2>&1"}
-        set log_text [read_text [file join $folder run.log]]
+        set log_text [simulate $folder [compose $deck_text $::env(SIGNOFF_HEADER) \
+            $::env(SIGNOFF_NETLIST) $root $step_limit $trtol $parameters]]
         set reason [failure $log_text [file join $folder bits.txt]]
         if {$reason eq {}} {
             break

@@ -396,25 +396,6 @@ proc power::loads {lines outputs} {
     return $text
 }
 
-# RUNS
-
-proc power::spiceinit {} {
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
-    set init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-    foreach model {mosvar psp103 psp103_nqs r3_cmc} {
-        append init "osdi [file join $models osdi $model.osdi]\n"
-    }
-    return $init
-}
-
-proc power::simulate {folder text} {
-    file mkdir $folder
-    long_run::write_text [file join $folder .spiceinit] [spiceinit]
-    long_run::write_text [file join $folder run.sp] $text
-    catch {exec sh -c "cd [list $folder] && ngspice -b run.sp > run.log 2>&1"}
-    return [long_run::read_text [file join $folder run.log]]
-}
-
 # The sequencer deck with the title line dropped, after signoff's header and
 # netlist, with the corner's parameters stated again after the deck's own.
 proc power::compose_sequencer {deck_text header_path netlist_path root} {
@@ -461,7 +442,7 @@ proc power::main {argv} {
         lassign $setting step_limit trtol
         incr attempt
         set folder [file join $run_dir core attempt$attempt]
-        set log_text [simulate $folder [long_run::compose $deck_text $::env(SIGNOFF_HEADER) \
+        set log_text [long_run::simulate $folder [long_run::compose $deck_text $::env(SIGNOFF_HEADER) \
             $::env(SIGNOFF_NETLIST) $root $step_limit $trtol $parameters]]
         set reason [long_run::failure $log_text [file join $folder seq_inputs.txt]]
         if {$reason eq {}} {
@@ -507,7 +488,7 @@ proc power::main {argv} {
     set outputs [sequencer_outputs $netlist]
     long_run::write_text [file join $folder loads.spice] [loads $netlist $outputs]
     set deck_text [long_run::read_text [file join $root benches power_seq.sp]]
-    set log_text [simulate $folder [compose_sequencer $deck_text $::env(SIGNOFF_HEADER) \
+    set log_text [long_run::simulate $folder [compose_sequencer $deck_text $::env(SIGNOFF_HEADER) \
         $::env(SIGNOFF_NETLIST) $root]]
     file copy -force [file join $folder run.log] [file join $run_dir sequencer.log]
     foreach line [split $log_text \n] {
