@@ -1,16 +1,18 @@
 # usage: tclsh benches/long_run.tcl DECK POST
 #
 # Runs a long whole-modulator deck at the corner and sample that signoff sets,
-# and again with other step settings when ngspice stops with a NaN solution
-# (design notes, whole-modulator transient). Prints the deck's figures, the
-# post-script's figures and the attempt that gave them.
+# with the step limit and XSPICE trtol below, and fails when ngspice stops
+# with a NaN solution (design notes, whole-modulator transient). Prints the
+# deck's figures, the post-script's figures and the attempt that gave them.
 
 # ATTEMPTS
-# Step limit and XSPICE trtol of each attempt. A stop during a fast slew comes
-# back at the same instant whatever the step limit, and goes with trtol 1,
-# which costs more time points, so it is kept for the retries.
+# Step limit and XSPICE trtol of each attempt, the deck's own setting. signoff
+# takes a run whose output reports a stop as giving no value, so a retry with
+# other settings could not give a row its figure; in the CI run of 2026-12-22
+# every retried run was counted as giving none (design notes). Each deck runs
+# once, and a stop fails the run.
 namespace eval long_run {
-    variable attempts {{5u 7} {5u 1} {3u 7} {2u 1}}
+    variable attempts {{10u 30}}
 }
 
 proc long_run::read_text {path} {

@@ -68,11 +68,13 @@ xseq CLK RST_N TM Q SP SN CLKD1 CLKD2
 + VDD 0 nasic_seq_event
 cy Y 0 20f
 
-.options reltol=1e-3
+* The long benches' options (benches/modulator.sp): chgtol 1e-16 keeps the
+* step on the sub-femtocoulomb switch gates and latch nodes.
+.options reltol=2e-3 chgtol=1e-16
 
 .control
 * XSPICE lowers trtol to 1 for the whole circuit, which costs time points.
-set xtrtol=7
+set xtrtol=30
 save v(CLK) v(RST_N) v(TM) v(Q) v(SP) v(SN) v(CLKD1) v(CLKD2) v(VDD)
 + i(vrect) i(viref) i(vvcm) i(vclk) i(vrst) i(vtm)
 + v(SEQ_COMA_N) v(SEQ_COMB_N) v(SEQ_TCOMA_N) v(SEQ_TCOMB_N) v(SEQ_HOLD_N) v(SEQ_TCOMH_N)
@@ -81,7 +83,7 @@ save v(CLK) v(RST_N) v(TM) v(Q) v(SP) v(SN) v(CLKD1) v(CLKD2) v(VDD)
 + v(SEQ_P1A_N) v(SEQ_C4BP_N) v(SEQ_C4BN_N) v(SEQ_C3BR_N) v(SEQ_STROBE_N) v(SEQ_CSAH)
 + v(SEQ_CSAL_N) v(SEQ_CSBH) v(SEQ_CSBL_N) v(SEQ_EA_N) v(SEQ_EB_N) v(SEQ_TA_N) v(SEQ_TB_N)
 + v(SEQ_Y_N)
-tran 1u 1980u 0 5u uic
+tran 1u 1980u 0 10u uic
 rusage time
 
 * WINDOW

@@ -30,20 +30,23 @@ cirefp IREF 0 1p
 
 * CLOCK, RESET, TEST MODE
 * Phases start on CLK rising edges every 78.125 us. Reset ends between edges.
-* Each source is a PWL with corners 1 us, 0.1 us and 10 ns before each 50 ns
-* edge. The corners are breakpoints, so an edge is reached with a short step.
+* Each source is a PWL with a corner 0.1 us before each 50 ns edge. The corner
+* is a breakpoint, so an edge is reached with a step of tens of nanoseconds.
 * Reached at the end of a step of some microseconds, the first step of an edge
 * stopped on a NaN solution at ss_cold (design notes, whole-modulator
-* transient). The clock repeats one period (r=0).
+* transient). Corners at 1 us and 10 ns as well cost 10 % more time points;
+* with chgtol 1e-16 the runs of the design notes went through without them
+* (cost of a conversion, second round).
+* The clock repeats one period (r=0).
 vclk clk_src 0 pwl(0 0 50n {vdd}
-+ 38.0625u {vdd} 38.9625u {vdd} 39.0525u {vdd} 39.0625u {vdd} 39.1125u 0
-+ 77.125u 0 78.025u 0 78.115u 0 78.125u 0) r=0
++ 38.9625u {vdd} 39.0625u {vdd} 39.1125u 0
++ 78.025u 0 78.125u 0) r=0
 rclk clk_src CLK 10k
-vrst rst_src 0 pwl(0 0 599u 0 599.9u 0 599.99u 0 600u 0 600.05u {vdd})
+vrst rst_src 0 pwl(0 0 599.9u 0 600u 0 600.05u {vdd})
 rrst rst_src RST_N 10k
 * TM rises after the first normal conversion has started, so the sequencer sees
 * a change, re-initialises for two conversions and starts test mode clean.
-vtm tm_src 0 pwl(0 0 699u 0 699.9u 0 699.99u 0 700u 0 700.05u {vdd})
+vtm tm_src 0 pwl(0 0 699.9u 0 700u 0 700.05u {vdd})
 rtm tm_src TM 10k
 
 * OPEN SENSOR PADS
@@ -66,19 +69,57 @@ xseq CLK RST_N TM Q SP SN CLKD1 CLKD2
 + VDD 0 nasic_seq_event
 cy Y 0 20f
 
+* STEP PACER
+* Not part of the IP. Behavioural sources, which draw no current from the
+* circuit, hold the time step to a few nanoseconds while the comparator
+* decides (STROBE high, SP and SN not yet apart) and to about ten while INT2
+* and path B of INT1 are between their integrate and CDS connections (INTB
+* and CDSB both open, the amplifier without feedback). In those windows a step
+* that had grown on a slow ramp met the latch's regeneration or the end of the
+* open-loop slew, and ngspice stopped on a NaN solution at ss_cold (design
+* notes, cost of a conversion, second round). A third holds the step to about a microsecond
+* while RST_N is low: during start-up the clock-gap ramps are slow, and one
+* run stopped at 165 us, in reset, on the first step after a 4.4 us step in
+* which CLKD2 reached the sequencer's threshold. Each pacer integrates its
+* window into a phase at 1 V/us, makes 1 + 0.5 sin(phase) with a period of
+* 20 ns, 50 ns or 4 us of phase, and drives 1 pF through 10 ohm, whose
+* truncation error sets the step.
+bpg1 0 pg1 i = 1n*((v(xdut.STROBE) > {vdd/2})*(abs(v(SP) - v(SN)) < {vdd/2}))
+cpg1 pg1 0 1f
+rpg1 pg1 0 1e15
+bpc1 pc1 0 v = 1 + 0.5*sin(v(pg1)*2*pi/0.02)
+rpc1 pc1 pq1 10
+cpc1 pq1 0 1p
+bpg2 0 pg2 i = 1n*((v(SEQ_INTB_N) > {vdd/2})*(v(SEQ_CDSB_N) > {vdd/2}))
+cpg2 pg2 0 1f
+rpg2 pg2 0 1e15
+bpc2 pc2 0 v = 1 + 0.5*sin(v(pg2)*2*pi/0.05)
+rpc2 pc2 pq2 10
+cpc2 pq2 0 1p
+bpg3 0 pg3 i = 1n*(v(RST_N) < {vdd/2})
+cpg3 pg3 0 1f
+rpg3 pg3 0 1e15
+bpc3 pc3 0 v = 1 + 0.5*sin(v(pg3)*2*pi/4)
+rpc3 pc3 pq3 10
+cpc3 pq3 0 1p
+
 * OPTIONS
-* The default reltol of 1e-3 takes half the time points of the 1e-4 that the
-* block benches use. The 5 us step limit keeps the quiet halves of each phase
-* resolved. The comparator's latch nodes hold under a femtocoulomb, so with the
-* default chgtol the step ran loose through a slow decision at ss_cold and the
-* run stopped on a NaN solution; 1e-15 costs about a quarter more time points.
-.options reltol=1e-3 chgtol=1e-15
+* The switch gates, buffer outputs and comparator latch nodes hold under a
+* femtocoulomb. With the default chgtol of 1e-14 their truncation error is
+* never seen, the step grows through a buffer edge or a slow decision at
+* ss_cold, and the run stops on a NaN solution. chgtol 1e-16 keeps the step
+* on them. With reltol 2e-3, an XSPICE trtol of 30, a 10 us step limit, one
+* source corner an edge, 100 ps gates and the pacers, a 22-conversion run at
+* tt took 35 % fewer Newton iterations than with reltol 1e-3, trtol 7, 5 us,
+* three corners, 1 ps gates and chgtol 1e-15 (design notes, cost of a
+* conversion, second round).
+.options reltol=2e-3 chgtol=1e-16
 
 .control
 * XSPICE lowers trtol to 1 for the whole circuit, which costs time points.
-set xtrtol=7
+set xtrtol=30
 save v(Y) v(VDD) v(VCM) v(xdut.V1A) v(xdut.V1B) v(xdut.V2) i(vrect) i(vvcm) i(vclk) i(vrst) i(vtm)
-tran 1u 44.0625m 0 5u uic
+tran 1u 44.0625m 0 10u uic
 let conv = 312.5e-6
 let tstart = 13*conv
 let records = 128

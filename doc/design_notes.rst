@@ -520,3 +520,185 @@ the ss_cold runs used to stop early, and each point costs more with chgtol
 1e-15 and the edge corners. A full sweep of 24 long runs at the present
 conversion cost cannot fit 300 CPU-minutes; the cost of a conversion is the
 open item.
+
+Correction, from that run's ``report.json`` (read 2026-12-23): signoff counted
+every run whose first attempt had stopped as giving no value, because the
+command's output reported the stop. mean_error had 1 of 9 runs without a value
+(ss_cold, 0 fF), testmode_error 2 of 9 (ss_cold samples 1 and 3) and
+mean_error_mismatch 2 of 6 (both ss_cold samples), and each of those rows
+ended in error, held by its pending entry. The figures quoted above for those
+runs are the retries' own and were never the rows' figures.
+
+Cost of a conversion, second round
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone CI run above did not land: 7995 s against 120 minutes, and
+775.5 CPU-minutes against 300. Its modulator runs took 28 to 33 minutes each on
+a full machine (about 6.8 CPU-s a conversion), its test-mode runs 14 to 17,
+and the five ss_cold retries about 160 CPU-minutes more. Every retry came
+after a NaN stop, and every such stop fell 0.7 to 1.4 µs after CLK's fall in
+phase 1, during the comparator's decision.
+
+Where the time goes. ``perf`` on a 2.5 ms run of the modulator deck puts 75 %
+of the CPU in the PSP103 model's evaluation (``eval_0`` and the ``pow``,
+``log`` and ``exp`` that it calls), 5 % in its loads and under 10 % in the
+matrix. The deck holds 233 PSP transistors: 102 in nasic_clkgen, 62 in
+nasic_int1, 40 in nasic_int2, 21 in the comparator and 8 in nasic_exc. An
+evaluation costs about 9 µs, a Newton iteration 1.9 ms on an idle core. The
+cost of a conversion is therefore its Newton iterations, and the table
+compares those.
+
+Each run below is the 22-conversion deck at tt and 21 fF that ``signoff sim``
+writes, run directly with ngspice on 2026-12-23, six to eight at once on the
+8 cores. The base is the CI run's setting: gear, reltol 1e-3, chgtol 1e-15,
+XSPICE trtol 7, a 5 µs step limit, source corners 1 µs, 0.1 µs and 10 ns
+before each edge, and 1 ps gates in the event-driven sequencer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Newton iterations
+     - Accepted time points
+   * - Base
+     - 65,751
+     - 18,310
+   * - trap in place of gear
+     - 55,234
+     - 16,026
+   * - 100 ps gates
+     - 63,347
+     - 16,921
+   * - Default chgtol (1e-14)
+     - 48,923
+     - 14,761
+   * - trtol 14
+     - 55,304
+     - 16,416
+   * - abstol 1e-11
+     - 63,602
+     - 17,902
+   * - Default chgtol, trtol 14, 100 ps gates, one corner 0.1 µs before each
+       edge
+     - 39,316
+     - 10,668
+   * - The same with trtol 30
+     - 36,522
+     - 10,060
+   * - The same with reltol 2e-3
+     - 34,790
+     - 9,704
+   * - The same with a 10 µs step limit (M4)
+     - 33,970
+     - 9,201
+   * - M4 with chgtol 1e-15
+     - 37,235
+     - 10,327
+   * - M4 with chgtol 1e-16 (W1)
+     - 40,338
+     - 11,402
+   * - W1 with trtol 7
+     - 69,503
+     - 16,962
+   * - W1 with the step pacers (P2, the benches' setting)
+     - 42,754
+     - 11,839
+   * - P2 with every gate at 0 and the flops at 1 ns
+     - 46,729
+     - 13,687
+
+At 44 conversions M4 took 69,482 iterations, so a conversion after the start
+costs about 1,600 iterations at M4 and about 1,900 at W1.
+
+Robustness at ss_cold. The decks that had stopped were run at each setting,
+to 30 ms (10 ms for test-mode sample 1) or over the whole record:
+
+* M4 stopped in 5 of 5 runs, at 0.70, 2.54, 5.90, 18.2 and 33.8 ms: once on a
+  switch-buffer edge after CLKD2, reached with a 5 ns step, and otherwise
+  during the comparator's decision, with steps of 20 to 35 ns while the latch
+  regenerated. The switch gates, buffer outputs and latch nodes hold under a
+  femtocoulomb, below the default chgtol, so their truncation error is never
+  seen.
+* W1 ran mismatch sample 1 (21 fF) through the whole record and stopped in
+  four: at 27.2 ms (0 fF), 24.7 ms (21 fF, sample 2) and 25.4 ms (test mode,
+  sample 3) during the comparator's decision, and at 6.95 ms (test mode,
+  sample 1) 0.28 µs after the CLK rise that starts phase 2.
+* The last stop is INT2 without feedback. INTB, its integrate switch, opens at
+  CLK's rise, and CDSB closes only at CLKD1, 0.5 µs later at ss_cold. In that
+  gap the amplifier's gates sit on their holding capacitors, the summing node
+  takes the switches' charge, V2 ran from 0.35 to 0.12 V in 0.25 µs, and the
+  floating Cint plate followed it to −0.1 V. The step doubled to 115 ns on the
+  straight slew and the run stopped where it ended. Path B of INT1 shares
+  INTB and CDSB. The window is the design's, at every corner; it is left for
+  the corner repairs, with the plate's excursion below ground (R-10, R-11).
+* W1 with trtol 7 ran the four to their 30 or 10 ms at 1.7 times W1's
+  iterations.
+* P2 adds two step pacers to W1, behavioural sources that read the circuit
+  and load nothing. While STROBE is high and SP and SN are not yet apart, and
+  while INTB and CDSB are both open, each integrates a phase at 1 V/µs and
+  drives 1 pF through 10 Ω with 1 + 0.5 sin(phase), of period 20 ns or 50 ns,
+  whose truncation error holds the step to a few nanoseconds. A first
+  version drove the capacitor straight from the source; in a small test deck
+  it held no step (35 time points over 0.5 µs of a 40 ns period), and at tt
+  it cost 4 % more iterations than W1 only through its switching windows.
+  With it the four also ran to their 30 or 10 ms. P2 ran the four to their
+  30 or 10 ms, at 6 % more iterations than W1 at tt. That a pacer which held
+  no step passed as well shows how much the stops hang on small changes of
+  the trajectory: four runs passing is weak evidence, so the retries stay.
+
+Accuracy, over the whole record at tt and 21 fF (Cs = 249.94 fF), with seven
+to ten runs on the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Nominal
+     - Mismatch sample 1
+   * - The CI run's (2026-12-22)
+     - 2.40 fF
+     - 7.04 fF
+   * - W1, no pacer (503,992 iterations, 1088 CPU-s)
+     - 2.52 fF
+     -
+   * - P2 (``signoff sim``, above)
+     - 3.07 fF
+     - 4.41 fF
+   * - P2 with both pacer periods halved (570,952 iterations, 1194 CPU-s)
+     - 3.16 fF
+     - 4.50 fF
+
+Halving the pacers' periods moved both figures by 0.09 fF, so the windows are
+resolved at P2. Without them the figures were 0.6 fF lower at the nominal
+point and 2.6 fF higher for sample 1: the figures depend on how finely those
+two windows are resolved, and the CI run's figures at every corner came from
+runs that did not resolve them.
+
+Checks of the whole set-up through signoff (2026-12-23, seven to nine runs on
+the machine):
+
+* ``signoff sim signoff/nasic.toml modulator --corner tt --at delta_ff=21``:
+  the nominal run (3.07 fF) and mismatch sample 1 (4.41 fF) went through.
+  Sample 2 stopped at 165 µs, in reset, on the first step after a 4.4 µs step
+  in which CLKD2 reached the sequencer's threshold; VBN is still low then and
+  the ramps are slow. Its retry went through (10.16 fF), and signoff counted
+  the run as giving no value, as in the CI run above. A third pacer now holds
+  the step to about a microsecond while RST_N is low (period 4 µs of phase);
+  the 22-conversion copy of that deck then went through reset (44,772
+  iterations).
+* ``signoff sim signoff/nasic.toml modulator --corner ss_cold --at
+  delta_ff=21``: all three on the first attempt, 0.97 fF nominal, 10.52 and
+  12.81 fF for the mismatch samples.
+* ``signoff sim signoff/nasic.toml testmode --corner ss_cold``: all three on
+  the first attempt, 1.30, 1.70 and 0.77 fF.
+* ``signoff sim signoff/nasic.toml power --corner tt --at delta_ff=21``:
+  58.46 nW (core 50.39, sequencer 8.07), 512 of 512 output samples agreeing.
+* ``make cpu``: 1087.8 CPU-s and 158,568 time points for 266 conversions,
+  4.09 CPU-s a conversion, before the third pacer.
+
+Since signoff takes no figure from a retried run, ``benches/long_run.tcl`` now
+runs each deck once; the retries only cost CPU. The long benches run P2 with
+the third pacer: reltol 2e-3, chgtol 1e-16, XSPICE trtol 30, a 10 µs step
+limit, one source corner 0.1 µs before each edge and 100 ps gates. The 2.5
+CPU-s budget is still missed, by about 1.6 times, and stays listed as
+cpu_per_conversion.

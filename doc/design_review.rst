@@ -127,8 +127,12 @@ cannot give a figure yet, the row says so and the item is on
    * - R-2
      - The kit-cell sequencer costs about 44 CPU-s a conversion.
      - blocks CI
-     - As R-1. The budget is 2.5 CPU-s a conversion.
-     - ``make cpu`` and the CPU total that ``.ci/run`` prints (design notes)
+     - As R-1. The budget is 2.5 CPU-s a conversion. The long benches' step
+       settings and step pacers cut the Newton iterations of a conversion by
+       35 %; ``make cpu`` took 4.09 CPU-s a conversion (2026-12-23, loaded
+       machine), so the budget stays missed and listed.
+     - ``make cpu`` and the CPU total that ``.ci/run`` prints (design notes,
+       cost of a conversion, second round)
    * - R-3
      - With the RTL in the loop every summing-node switch opened for 0.4 µs
        at every CLK edge, INTA and INTB included, so the integrators lost
@@ -155,8 +159,8 @@ cannot give a figure yet, the row says so and the item is on
      - The locked row reads its own power bench: the modulator with the
        event-driven sequencer, then the kit-cell sequencer alone on recorded
        copies of its inputs, loaded like nasic_clkgen's buffer inputs.
-     - power at tt, 58.75 nW (``signoff sim signoff/nasic.toml power``,
-       2026-12-22)
+     - power at tt, 58.46 nW (``signoff sim signoff/nasic.toml power``,
+       2026-12-23)
    * - R-6
      - About 6,900 long conversions in CI at 2 to 10 CPU-s each did not fit
        the CPU budget.

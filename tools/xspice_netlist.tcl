@@ -4,8 +4,14 @@ namespace eval xspice {
     # Gate delay and the 10-90 % output edges of sg13g2_inv_1 into 5 fF at
     # tt, 0.55 V and 37 C (1.85 ns rising, 1.69 ns falling). The dac_bridge
     # ramps linearly over its whole swing, so its times are those over 0.8.
-    variable gate_delay 1e-12
-    variable clk_delay 9e-12   ;# plus the 1 ps output delay
+    # Every event forces an analog time point, and the step regrows from the
+    # spacing of the events. With 1 ps a gate the step restarted from a
+    # fraction of a picosecond after each edge; 100 ps a gate cut the time
+    # points of a conversion by 8 % (design notes, cost of a conversion,
+    # second round) and keeps the logic's own delay to a few nanoseconds,
+    # against gaps of 50 ns or more.
+    variable gate_delay 1e-10
+    variable clk_delay 9e-10   ;# plus the 100 ps output delay
     variable edge_rise 2.32e-9
     variable edge_fall 2.11e-9
 
@@ -477,7 +483,7 @@ proc xspice::netlist {blif kit caps {source {}}} {
     }
 
     append text "\n* LOGIC\n"
-    append text "* Gates and latches switch after 1 ps, the flops 10 ps after CLK rises, so\n"
+    append text "* Gates and latches switch after 0.1 ns, the flops 1 ns after CLK rises, so\n"
     append text "* the latches have closed before the state moves.\n"
     dict for {name model} [lsort -stride 2 $models] {
         append text ".model $name $model\n"

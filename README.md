@@ -46,7 +46,7 @@ The project needs the sign-off command `signoff` (installed on the project's mac
 
 `make cpu` appends the CPU seconds and time points of one 266-conversion modulator run at tt to `build/cpu/results.txt`. `make seq-check` runs the sequencer's kit netlist on transistors beside its event-driven view.
 
-The long benches (modulator, testmode) run the sequencer as XSPICE digital gates inside ngspice, written from the same RTL as the kit netlist, behind bridges into nasic_clkgen's transistor buffers. `benches/long_run.tcl` runs them and reruns a deck with other step settings (step limit and XSPICE trtol) when ngspice stops on a NaN solution (doc/design_notes.rst). The power bench (`benches/power_run.tcl`) runs the modulator with the event-driven sequencer, then the kit-cell sequencer alone on recorded copies of its inputs, and adds the two supply powers.
+The long benches (modulator, testmode) run the sequencer as XSPICE digital gates inside ngspice, written from the same RTL as the kit netlist, behind bridges into nasic_clkgen's transistor buffers. `benches/long_run.tcl` runs each deck once with its step limit and XSPICE trtol, and fails a run that stops on a NaN solution: signoff takes no figure from a run whose output reports a stop, so a retry could not give one (doc/design_notes.rst). Behavioural step pacers in the decks, outside the IP, hold the time step short while the comparator decides, while INT2 is between its integrate and CDS connections, and during reset. The power bench (`benches/power_run.tcl`) runs the modulator with the event-driven sequencer, then the kit-cell sequencer alone on recorded copies of its inputs, and adds the two supply powers.
 
 ## Files
 
@@ -58,7 +58,7 @@ The long benches (modulator, testmode) run the sequencer as XSPICE digital gates
 | `synth/nasic_seq.tcl`, `synth/nasic_seq_event.tcl` | Yosys scripts for the kit-cell netlist and for the generic gates of the event-driven view |
 | `tools/xspice_netlist.tcl` | Writes the generic gates as ngspice XSPICE digital models with loaded bridges |
 | `benches/*.sp` | One ngspice deck for each bench |
-| `benches/long_run.tcl` | Runs the long decks under signoff, with the retries |
+| `benches/long_run.tcl` | Runs the long decks under signoff |
 | `benches/power_run.tcl` | Runs the two transients of the power bench and checks the kit-cell sequencer against the event-driven one |
 | `tools/bitstream.tcl` | sinc² mean, plain mean, least-squares line and INL |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
