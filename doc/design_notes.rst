@@ -667,12 +667,25 @@ to ten runs on the machine:
    * - P2 with both pacer periods halved (570,952 iterations, 1194 CPU-s)
      - 3.16 fF
      - 4.50 fF
+   * - P2 with reltol 1e-3, trtol 7 and 5 µs (1,242,455 iterations,
+       2849 CPU-s)
+     - 3.31 fF
+     - 5.95 fF
 
-Halving the pacers' periods moved both figures by 0.09 fF, so the windows are
-resolved at P2. Without them the figures were 0.6 fF lower at the nominal
-point and 2.6 fF higher for sample 1: the figures depend on how finely those
-two windows are resolved, and the CI run's figures at every corner came from
-runs that did not resolve them.
+Halving the pacers' periods moved both figures by 0.09 fF, so the two windows
+are resolved at P2. Without the pacers the figures were 0.6 fF lower at the
+nominal point and 2.6 fF higher for sample 1, so the CI run's figures at every
+corner came from runs that did not resolve those windows. The global
+tolerance still matters: with reltol 1e-3 and trtol 7 the nominal figure rose
+by 0.24 fF and sample 1's by 1.5 fF, at 2.2 times the iterations. A change of
+the trajectory alone (the reset pacer) moved the nominal figure by 0.15 fF
+(3.07 to 3.22 fF in the CI run below). The long rows' figures therefore carry
+a solver dependence of about 0.3 fF at the nominal points and up to 1.5 fF on
+a mismatch sample, which no run here has bounded from above: no
+whole-record run at reltol 1e-4 was made. One fF is 22 µV on the 12.8 pF summing node, against a Newton
+tolerance of reltol times the node level (0.3 to 0.6 mV at 0.28 V), so a
+figure in fF can hang on the tolerance although each error averages over the
+record.
 
 Checks of the whole set-up through signoff (2026-12-23, seven to nine runs on
 the machine):
@@ -702,3 +715,22 @@ the third pacer: reltol 2e-3, chgtol 1e-16, XSPICE trtol 30, a 10 µs step
 limit, one source corner 0.1 µs before each edge and 100 ps gates. The 2.5
 CPU-s budget is still missed, by about 1.6 times, and stays listed as
 cpu_per_conversion.
+
+Clean-clone CI run, second round
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` on a fresh clone of the commit with P2 and the third pacer, with
+an empty HOME (2026-12-23, two convergence runs beside it for its first 25
+minutes): 64 minutes wall, CPU total 417.1 CPU-minutes against 300. All 24
+long runs went through on their first attempt, so every long row had all its
+figures. mean_error: tt 3.42, 3.22 and 3.83 fF, ss_cold 0.33, 1.44 and
+1.64 fF, ff_hot 16.50, 16.53 and 16.17 fF. mean_error_mismatch: tt 4.38 and
+9.22 fF, ss_cold 10.52 and 13.41 fF, ff_hot 16.31 and 112.5 fF.
+testmode_error: tt 0.81, 0.81 and 0.99 fF, ss_cold 1.30, 1.83 and 0.77 fF,
+ff_hot 3.72, 17.07 and 7.21 fF. power 58.46 nW.
+
+* Failure: the run ended SIGNOFF FAIL on the pending row of inl_stretch.
+  signoff notes a stretch row without its bench as not measured, so nothing
+  failed under that row. In the earlier CI run the check did not come up,
+  while other rows had runs without a value. Fix: the stretch row stands in
+  ``signoff/pending`` under a key with no colon, as a part not built yet.

@@ -16,15 +16,15 @@ The converter is a second-order switched-capacitor delta-sigma modulator. Both i
 
 ## Results
 
-Figures are from `signoff` runs of the schematic netlists (no extracted layout exists yet). The long rows and power come from the clean-clone `.ci/run` of 2026-12-22 (7995 s on 8 cores, over the 120-minute limit, CPU total 775.5 CPU-minutes), the short rows from the `signoff sim` runs of 2026-12-21 and 2026-12-22. A row marked open is listed with its reason in `signoff/pending`.
+Figures are from `signoff` runs of the schematic netlists (no extracted layout exists yet). The long rows and power come from the clean-clone `.ci/run` of 2026-12-23 (64 minutes on 8 cores, CPU total 417.1 CPU-minutes against a budget of 300; every long run went through on its first attempt; that run ended SIGNOFF FAIL only on a stale pending row, since removed), the short rows from the `signoff sim` runs of 2026-12-21 and 2026-12-22. The long rows carry a solver dependence of about 0.3 fF at the nominal points and up to 1.5 fF on a mismatch sample (design notes, cost of a conversion, second round). A row marked open is listed with its reason in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt (0, 21, 42 fF) | 5 fF | 2.72, 2.40, 1.81 fF | | | met |
-| mean_error (0, 21, 42 fF) | 5 fF | 2.72, 2.40, 1.81 fF | 0.53, 0.64, 0.09 fF | 13.09, 13.09, 12.85 fF | open at ff_hot: offset from switch leakage |
-| mean_error_mismatch (21 fF, 2 samples) | 5 fF | 7.04, 12.92 fF | 10.82, 11.18 fF | 14.78, 113.2 fF | open |
-| testmode_error (3 samples) | 6 fF | 0.69, 2.26, 0.99 fF | 1.96, 1.70, 1.17 fF | 3.72, 17.39, 7.65 fF | open at ff_hot |
-| power (21 fF) | 80 nW | 58.71 nW | | | met |
+| function_tt (0, 21, 42 fF) | 5 fF | 3.42, 3.22, 3.83 fF | | | met |
+| mean_error (0, 21, 42 fF) | 5 fF | 3.42, 3.22, 3.83 fF | 0.33, 1.44, 1.64 fF | 16.50, 16.53, 16.17 fF | open at ff_hot: offset from switch leakage |
+| mean_error_mismatch (21 fF, 2 samples) | 5 fF | 4.38, 9.22 fF | 10.52, 13.41 fF | 16.31, 112.5 fF | open |
+| testmode_error (3 samples) | 6 fF | 0.81, 0.81, 0.99 fF | 1.30, 1.83, 0.77 fF | 3.72, 17.07, 7.21 fF | open at ff_hot |
+| power (21 fF) | 80 nW | 58.46 nW | | | met |
 | settling (ss_cold) | 1 % | 0.20 % | 0.49 % | 2.7 % | met at ss_cold |
 | comparator (ss_cold) | 5 µs | 0.057 µs | 0.32 µs | 0.020 µs | met |
 | int1_stability | 60° | 121° | 148° | no figure | open at ff_hot |
@@ -33,7 +33,7 @@ Figures are from `signoff` runs of the schematic netlists (no extracted layout e
 | bias_startup | 2000 µs | 428 µs | 437 µs | 420 µs | met |
 | int1_pole, ε1 (own row from the plan) | 0.05 | 0.018 | | | met at tt |
 
-Power is the modulator with the event-driven sequencer (50.64 nW, of which 2.75 nW counts the 5 nA reference a second time at VDD) plus the kit-cell sequencer on recorded inputs (8.07 nW). The comparator bench also prints the time from strobe to decided at 0.1 mV: 0.43 µs at ss_cold, 0.061 µs at tt and 0.022 µs at ff_hot. The model, INL and logic rows are not built yet. A conversion costs about 670 time points at tt, well over the plan's 2.5 CPU-s (design notes, cost of a conversion), so CI's CPU total is over its budget of 300 CPU-minutes.
+Power is the modulator with the event-driven sequencer (50.39 nW, of which 2.75 nW counts the 5 nA reference a second time at VDD) plus the kit-cell sequencer on recorded inputs (8.07 nW). The comparator bench also prints the time from strobe to decided at 0.1 mV: 0.43 µs at ss_cold, 0.061 µs at tt and 0.022 µs at ff_hot. The model, INL and logic rows are not built yet. A conversion costs about 1,900 Newton iterations at tt, 4.09 CPU-s in `make cpu` against the plan's 2.5 CPU-s (design notes, cost of a conversion, second round), so CI's CPU total is over its budget of 300 CPU-minutes.
 
 ## Use
 
