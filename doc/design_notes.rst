@@ -644,7 +644,9 @@ to 30 ms (10 ms for test-mode sample 1) or over the whole record:
   With it the four also ran to their 30 or 10 ms. P2 ran the four to their
   30 or 10 ms, at 6 % more iterations than W1 at tt. That a pacer which held
   no step passed as well shows how much the stops hang on small changes of
-  the trajectory: four runs passing is weak evidence, so the retries stay.
+  the trajectory: four runs passing is weak evidence. The stronger evidence is
+  the CI run below, whose 24 long runs all went through on their first
+  attempt.
 
 Accuracy, over the whole record at tt and 21 fF (Cs = 249.94 fF), with seven
 to ten runs on the machine:
@@ -661,7 +663,7 @@ to ten runs on the machine:
    * - W1, no pacer (503,992 iterations, 1088 CPU-s)
      - 2.52 fF
      -
-   * - P2 (``signoff sim``, above)
+   * - P2 (``signoff sim``, below)
      - 3.07 fF
      - 4.41 fF
    * - P2 with both pacer periods halved (570,952 iterations, 1194 CPU-s)
@@ -734,3 +736,6 @@ ff_hot 3.72, 17.07 and 7.21 fF. power 58.46 nW.
   failed under that row. In the earlier CI run the check did not come up,
   while other rows had runs without a value. Fix: the stretch row stands in
   ``signoff/pending`` under a key with no colon, as a part not built yet.
+* With that fix, ``.ci/run`` on a fresh clone (2026-12-23, nothing else
+  running): exit 0, SIGNOFF OPEN, 63 minutes 52 s wall, CPU total
+  443.0 CPU-minutes against 300, every figure as above.

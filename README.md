@@ -16,7 +16,7 @@ The converter is a second-order switched-capacitor delta-sigma modulator. Both i
 
 ## Results
 
-Figures are from `signoff` runs of the schematic netlists (no extracted layout exists yet). The long rows and power come from the clean-clone `.ci/run` of 2026-12-23 (64 minutes on 8 cores, CPU total 417.1 CPU-minutes against a budget of 300; every long run went through on its first attempt; that run ended SIGNOFF FAIL only on a stale pending row, since removed), the short rows from the `signoff sim` runs of 2026-12-21 and 2026-12-22. The long rows carry a solver dependence of about 0.3 fF at the nominal points and up to 1.5 fF on a mismatch sample (design notes, cost of a conversion, second round). A row marked open is listed with its reason in `signoff/pending`.
+Figures are from `signoff` runs of the schematic netlists (no extracted layout exists yet). The long rows and power come from the clean-clone `.ci/run` of 2026-12-23 (exit 0, SIGNOFF OPEN, 64 minutes on 8 cores, CPU total 443.0 CPU-minutes against a budget of 300; every long run went through on its first attempt), the short rows from the `signoff sim` runs of 2026-12-21 and 2026-12-22. The long rows carry a solver dependence of about 0.3 fF at the nominal points and up to 1.5 fF on a mismatch sample (design notes, cost of a conversion, second round). A row marked open is listed with its reason in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
