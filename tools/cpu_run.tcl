@@ -55,6 +55,7 @@ foreach conversions $argv {
     set edits [list \
         ".include cells/nasic.spice" ".include [file join $root cells nasic.spice]" \
         ".include \$ROOT/build/seq/nasic_seq_event.spice" ".include [file join $root build seq nasic_seq_event.spice]" \
+        ".include \$ROOT/benches/step_pacer.spice" ".include [file join $root benches step_pacer.spice]" \
         "tran 1u 83.125m 0 10u uic" "tran 1u $stop 0 10u uic" \
         "let records = 256" "let records = $measured" \
         ".endc" "rusage all\n.endc"]

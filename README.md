@@ -58,6 +58,7 @@ The long benches (modulator, testmode) run the sequencer as XSPICE digital gates
 | `synth/nasic_seq.tcl`, `synth/nasic_seq_event.tcl` | Yosys scripts for the kit-cell netlist and for the generic gates of the event-driven view |
 | `tools/xspice_netlist.tcl` | Writes the generic gates as ngspice XSPICE digital models with loaded bridges |
 | `benches/*.sp` | One ngspice deck for each bench |
+| `benches/step_pacer.spice` | The long decks' step pacers, behavioural sources outside the IP |
 | `benches/long_run.tcl` | Runs the long decks under signoff |
 | `benches/power_run.tcl` | Runs the two transients of the power bench and checks the kit-cell sequencer against the event-driven one |
 | `tools/bitstream.tcl` | sinc² mean, plain mean, least-squares line and INL |
