@@ -83,21 +83,38 @@ Replica bias loop
 * Failure: a Cs plate net named ``top`` inside a subcircuit drew about 250 nA
   out of VXB in ngspice. After the nets were renamed the current was gone. The
   cause was not found.
-* Open: at ff_hot VBN falls to about 35 mV. The VBN diode then has only 35 mV
-  across it and sits in triode, so it carries less current than the replica
-  NMOS at the same gate voltage with VCM on its drain. The error amplifier,
-  with diode loads, runs out of input range before it can lower VBN further,
-  and the replica output stays 25 mV under VCM. A fix needs a higher-threshold
-  NMOS family for the amplifiers, or a diode held at a drain voltage near
-  VCM.
-* Attempt 1 at the ff_hot limit (scratch netlist, not kept): an NMOS source
-  follower (0.3/4) from the diode's drain to VBN with a 0.15/2 sink, so the
-  diode's drain sits a threshold above VBN. At ff_hot the replica output came
-  within 8 mV of VCM and the stability bench printed 91, 131 and 92 degrees.
-  At ss_cold the start-up bench settled in 594 µs, but the diode's drain rose
-  to 0.435 V of 0.5 V, leaving the PMOS that feeds it 65 mV, and the stability
-  bench's operating point landed in the loop's out-of-range DC solution with
-  every nodeset tried. The change was taken back.
+
+Reset after power-up
+--------------------
+
+The bias_startup row comes from the startup bench: nasic_int1 alone, a 20 µs
+supply ramp, COM on a grounded 12.5 pF capacitor, and the block's supply
+current within 5 % of its final value. The IP starts more slowly. During
+reset HOLD joins COM to VXB, and the excitation drives the sensor's far plates
+(ER to VDD, EX to VCM), so the pair lifts COM and VXB with it. The reference
+must then pull VXB and the pair back down, and until it does the replica is
+starved and VBN sags.
+
+* Scratch runs of the whole IP held in reset (the modulator deck with RST_N
+  low throughout, its 20 µs ramp, 2026-12-24): at ss_cold COM rose to
+  0.353 V and VXB to 0.253 V against its final 0.118 V, and VBN fell to
+  21 mV at 0.55 ms against its final 0.245 V. Times from the start of the
+  ramp, VXB within 1 % of its final value: 1.16 ms at ss_cold, 0.58 ms at tt
+  and 0.26 ms at ff_hot. VBN within 1 %, sampled 1 µs before each CLK rise:
+  1.01 ms at ss_cold and 0.62 ms at tt. At 1 ms the ss_cold supply current
+  was still 13 % under its final 65 nA.
+* Failure: with RST_N released 93.75 µs (1.2 CLK periods) after the start
+  of the ramp, at ss_cold and 21 fF with VCM from VDD/2 through
+  1 kΩ, Y was +1 in every conversion from the second to the 34th, the end of
+  the run, and from the third on both first-integrator outputs sat within
+  40 mV of ground (scratch run, 2026-12-24). Cause: the release came before
+  the bias had settled. Fix: the RST_N condition in the README's pin table,
+  low for at least 2 ms after VDD reaches 0.5 V. In a second run with RST_N
+  released at 2.02 ms, V1A and V1B stayed between 30 and 310 mV from the
+  first conversion after the release, and Y took both signs from the fifth.
+* A 1 µs supply ramp in ten straight pieces stopped at 2.2 µs on a too small
+  time step in these scratch decks, at ss_cold and at tt, so they keep the
+  long benches' 20 µs ramp.
 
 Second integrator offset
 ------------------------
@@ -186,6 +203,27 @@ Benches
   with the replica loop out of range. A nodeset near the working point picks
   the right one. The bench prints no margin when the replica output is more
   than 20 mV from VCM.
+* Open: at ff_hot the stability bench prints no margin. Its second
+  nasic_bias (xloop, where the bias loop is broken) shares VXB with the one in
+  nasic_int1, so the 5.5 nA reference splits between two diode PMOS and the
+  bench's operating point leaves the loop's range: VBN 38 mV and the replica
+  output 25 mV under VCM (``signoff sim signoff/nasic.toml stability
+  --corner ff_hot``, 2026-12-24). No run shows the IP's loop out of range
+  there. A scratch copy of the bench without xloop and its break, so with one
+  bias cell as in nasic_core (2026-12-24), gave VBN 63.6 mV and the replica
+  output 7.5 mV under VCM at ff_hot, with INT1 and INT2 margins of 135° and
+  92°. Its VXB was 0.118, 0.257 and 0.400 V at ss_cold, tt and ff_hot,
+  against 0.140, 0.282 and 0.427 V with two cells, and at ss_cold its
+  amplifier gate level sat 22 mV under VXB (0.07 mV with two cells), which
+  was not looked into. The three stability rows stay pending until the
+  bench prints its own margins at ff_hot. One circuit change to nasic_bias (a
+  source follower holding the VBN diode's drain a threshold above VBN) was
+  tried against the two-cell figure and taken back; its cause lay in the
+  bench, so it is not counted as an attempt at these rows.
+* The COM switch of R-10 (NMOS 2/0.5, gate at VDD, both ends at VXB) is 25,
+  55 and 199 kΩ at ss_cold, tt and ff_hot at the one-cell VXB above, and 42,
+  109 and 455 kΩ at the two-cell levels (scratch operating points of the
+  device alone, 2026-12-24).
 * The settling bench first stepped the output down from its reset level, which
   at ss_cold is near 0.09 V, so the output ran into the rail and moved 32 % of
   a full step. The step now goes up, toward mid-rail, at every corner. The

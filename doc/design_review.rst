@@ -195,8 +195,9 @@ cannot give a figure yet, the row says so and the item is on
        node, a floating gate or a held state.
      - leakage bench and mean_error at ff_hot (not built yet)
    * - R-10
-     - VXB runs from 0.14 to 0.43 V over the corners, so the NMOS COM switch
-       is 42 to 456 kΩ against the 80 kΩ budgeted.
+     - VXB runs from 0.118 to 0.400 V over the corners, so the NMOS COM
+       switch is 25 to 199 kΩ against the 80 kΩ budgeted (scratch operating
+       points, design notes, benches).
      - costs margin
      - Transmission gates on the summing-node switches; the stability bench
        biased at VXB with the Cint switch in the loop.

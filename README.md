@@ -14,6 +14,22 @@ The converter is a second-order switched-capacitor delta-sigma modulator. Both i
  CLK, RST_N, TM ─► [ SEQ logic ] ◄─► [ CLKGEN gap ramps, switch buffers ] ──┘
 ```
 
+## Pins
+
+| Pin | Direction | Condition |
+|---|---|---|
+| VDD, VSS | supply | VDD 0.5 to 0.6 V above VSS, from the rectifier |
+| CLK | input | 12.8 kHz, four times the conversion rate. Each CLK period is one phase. |
+| RST_N | input | Hold low for at least 2 ms after VDD reaches 0.5 V, the specification's bias start-up limit, and discard the first eight conversions after its release, as the benches do. |
+| TM | input | Static. High connects the on-chip test pair in place of the sensor pads, and a change of TM is a two-conversion reset. |
+| IREF | bias input | 5 nA drawn out of the pin to VSS. The pin sits at VXB, a PMOS gate-source voltage under VDD. |
+| VCM | input | VDD/2 from a source that holds its level while it sinks the return current of the sensor plates |
+| ER, EX | output | Excitation of the far plates of Cr and Cx |
+| COM | input | Common plate of the sensor pair |
+| Y | output | Bitstream, one bit a conversion, high for +1 |
+
+A release of RST_N before the bias has settled can leave both first integrators at ground with Y at +1 for many conversions at ss_cold. A reference that pushes current into IREF, as many bias inputs expect, leaves VXB at VDD and nothing biased. Every bench with the bias draws 5 nA out of IREF (4.5 nA at ss_cold and 5.5 nA at ff_hot), and the transient benches feed VCM from a VDD/2 source through 10 kΩ with 100 pF on the pin. The long benches release RST_N 0.6 ms after the start of their 20 µs supply ramp, earlier than the condition above, and record from the tenth conversion.
+
 ## Results
 
 Figures are from `signoff` runs of the schematic netlists (no extracted layout exists yet). The long rows and power come from the clean-clone `.ci/run` of 2026-12-23 (exit 0, SIGNOFF OPEN, 64 minutes on 8 cores, CPU total 443.0 CPU-minutes against a budget of 300; every long run went through on its first attempt), the short rows from the `signoff sim` runs of 2026-12-21 and 2026-12-22. The long rows carry a solver dependence of about 0.3 fF at the nominal points and up to 1.5 fF on a mismatch sample (design notes, cost of a conversion, second round). A row marked open is listed with its reason in `signoff/pending`.
@@ -30,8 +46,10 @@ Figures are from `signoff` runs of the schematic netlists (no extracted layout e
 | int1_stability | 60° | 121° | 148° | no figure | open at ff_hot |
 | int2_stability | 60° | 92° | 92° | no figure | open at ff_hot |
 | bias_stability | 60° | 90° | 90° | no figure | open at ff_hot |
-| bias_startup | 2000 µs | 428 µs | 437 µs | 420 µs | met |
+| bias_startup (nasic_int1 alone, COM on a grounded capacitor, supply current within 5 %) | 2000 µs | 428 µs | 437 µs | 420 µs | met |
 | int1_pole, ε1 (own row from the plan) | 0.05 | 0.018 | | | met at tt |
+
+bias_startup times nasic_int1 alone. In the whole IP the sensor pair lifts COM and VXB during reset and the bias settles later, about 1.2 ms after power-up at ss_cold (design notes, reset after power-up), which the RST_N condition under Pins covers.
 
 Power is the modulator with the event-driven sequencer (50.39 nW, of which 2.75 nW counts the 5 nA reference a second time at VDD) plus the kit-cell sequencer on recorded inputs (8.07 nW). The comparator bench also prints the time from strobe to decided at 0.1 mV: 0.43 µs at ss_cold, 0.061 µs at tt and 0.022 µs at ff_hot. The model, INL and logic rows are not built yet. A conversion costs about 1,900 Newton iterations at tt, 4.09 CPU-s in `make cpu` against the plan's 2.5 CPU-s (design notes, cost of a conversion, second round), so CI's CPU total is over its budget of 300 CPU-minutes.
 
