@@ -104,14 +104,16 @@ starved and VBN sags.
   1.01 ms at ss_cold and 0.62 ms at tt. At 1 ms the ss_cold supply current
   was still 13 % under its final 65 nA.
 * Failure: with RST_N released 93.75 µs (1.2 CLK periods) after the start
-  of the ramp, at ss_cold and 21 fF with VCM from VDD/2 through
-  1 kΩ, Y was +1 in every conversion from the second to the 34th, the end of
-  the run, and from the third on both first-integrator outputs sat within
-  40 mV of ground (scratch run, 2026-12-24). Cause: the release came before
-  the bias had settled. Fix: the RST_N condition in the README's pin table,
-  low for at least 2 ms after VDD reaches 0.5 V. In a second run with RST_N
-  released at 2.02 ms, V1A and V1B stayed between 30 and 310 mV from the
-  first conversion after the release, and Y took both signs from the fifth.
+  of the ramp, at ss_cold and 21 fF with VCM from VDD/2 through 1 kΩ, Y was
+  +1 in every conversion from the second to the 34th, the end of the run,
+  and from the third on both first-integrator outputs sat within 40 mV of
+  ground (scratch run, 2026-12-24). Cause: the release came before the bias
+  had settled. Fix: the RST_N condition in the README's pin table, low for at
+  least 2 ms after VDD reaches 0.5 V. In a second run with RST_N released at
+  2.02 ms, V1A and V1B stayed between 30 and 310 mV from the first
+  conversion after the release, and Y took both signs from the fifth. The
+  fix is a condition on the pin, and the IP's slow start-up with COM lifted
+  during reset is unchanged.
 * A 1 µs supply ramp in ten straight pieces stopped at 2.2 µs on a too small
   time step in these scratch decks, at ss_cold and at tt, so they keep the
   long benches' 20 µs ramp.

@@ -49,7 +49,7 @@ Figures are from `signoff` runs of the schematic netlists (no extracted layout e
 | bias_startup (nasic_int1 alone, COM on a grounded capacitor, supply current within 5 %) | 2000 µs | 428 µs | 437 µs | 420 µs | met |
 | int1_pole, ε1 (own row from the plan) | 0.05 | 0.018 | | | met at tt |
 
-bias_startup times nasic_int1 alone. In the whole IP the sensor pair lifts COM and VXB during reset and the bias settles later, about 1.2 ms after power-up at ss_cold (design notes, reset after power-up), which the RST_N condition under Pins covers.
+In the whole IP the sensor pair lifts COM and VXB during reset and the bias settles later, about 1.2 ms after power-up at ss_cold (design notes, reset after power-up), which the RST_N condition under Pins covers.
 
 Power is the modulator with the event-driven sequencer (50.39 nW, of which 2.75 nW counts the 5 nA reference a second time at VDD) plus the kit-cell sequencer on recorded inputs (8.07 nW). The comparator bench also prints the time from strobe to decided at 0.1 mV: 0.43 µs at ss_cold, 0.061 µs at tt and 0.022 µs at ff_hot. The model, INL and logic rows are not built yet. A conversion costs about 1,900 Newton iterations at tt, 4.09 CPU-s in `make cpu` against the plan's 2.5 CPU-s (design notes, cost of a conversion, second round), so CI's CPU total is over its budget of 300 CPU-minutes.
 
